@@ -1,0 +1,3 @@
+kit = "sky130A"
+[[quad]
+name = "broken"
