@@ -15,6 +15,9 @@ DEVICES = {
 LONG_L = 8.0
 LONG_WMIN = 1.1
 
+# diffusion past the gate on each side of a single finger, as the kit's generator draws it
+DIFF_EXTENSION = 0.29
+
 MIM_MIN = 2.0
 MIM_MAX = 30.0
 
@@ -81,6 +84,13 @@ class Quad:
     @property
     def model(self):
         return f"sky130_fd_pr__{self.device}"
+
+    @property
+    def junction(self):
+        """Drain and source area (um2) and perimeter (um) of one finger as drawn."""
+        area = self.finger_w * DIFF_EXTENSION
+        perimeter = 2 * (self.finger_w + DIFF_EXTENSION)
+        return round(area, 6), round(perimeter, 6)
 
 
 @dataclass(frozen=True)

@@ -11,13 +11,13 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import kit, netlist
+from .cells import DIFF_EXTENSION as EXTENSION
 
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 TEMPS = (0, 37, 60)
 FIGURES = ("rfb_ohm", "rfb_op_ohm", "junction_share")
 
-# single-finger pfet_01v8 as Magic draws it: 0.29 um of diffusion past the gate
-W, L, EXTENSION = 2.0, 1.0, 0.29
+W, L = 2.0, 1.0
 
 
 class StudyError(RuntimeError):

@@ -102,6 +102,20 @@ def test_schematic_ports_match_layout_labels(built, cell):
 
 def test_quad_schematic_lists_dummies_as_drawn(built):
     text = (built / "schematic" / "ina_quad_p.spice").read_text()
-    assert len(re.findall(r"^xd\d+ body body body body sky130_fd_pr__pfet_01v8_lvt w=5 l=8$", text, re.M)) == 4
+    assert len(re.findall(r"^xd\d+ body body body body sky130_fd_pr__pfet_01v8_lvt w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58$", text, re.M)) == 4
     assert len(re.findall(r"^xa\d+ da ga s body ", text, re.M)) == 4
     assert len(re.findall(r"^xb\d+ db gb s body ", text, re.M)) == 4
+
+
+def test_schematic_junctions_equal_magic_extraction(built):
+    # the schematic's ad and pd come from a formula; Magic's own extraction of one finger must agree
+    from stagm import magic
+    description = cells.load(ROOT / "design" / "ina_cells.toml")[0]
+    folder = built / "cells" / description.name
+    magic.run("extract", f"load {description.name}_t\nextract all\next2spice lvs\next2spice -o finger.spice",
+              folder, expect=("finger.spice",))
+    line = next(l for l in (folder / "finger.spice").read_text().splitlines() if description.model in l)
+    fields = dict(item.split("=") for item in line.split() if "=" in item)
+    area, perimeter = description.junction
+    assert float(fields["ad"]) == pytest.approx(area, rel=0.01)
+    assert float(fields["pd"]) == pytest.approx(perimeter, rel=0.01)
