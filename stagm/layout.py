@@ -1,8 +1,12 @@
 """Magic Tcl helpers shared by the cell generators."""
 
+import os
+from pathlib import Path
+
+from . import magic
 from .magic import Rect, snap
 
-# pads around each via, square, in um: (via area as Magic draws it, pad below, pad above)
+# square via as Magic draws it, pad below, pad above (um), and the two metals
 VIAS = {
     "via1": (0.26, 0.44, 0.44, "metal1", "metal2"),
     "via2": (0.28, 0.44, 0.44, "metal2", "metal3"),
@@ -52,6 +56,14 @@ def vbar(x, y0, y1, width):
     return Rect(x - width / 2, min(y0, y1), x + width / 2, max(y0, y1))
 
 
-def write_gds(cell):
-    """Save the cell and write its GDS; the caller has changed into build/gds."""
-    return [f"save {cell}", f"gds write {cell}"]
+def write_gds(tcl, cell, folder, gds_folder, kit_name):
+    """Run the top cell's Tcl in folder, then save it and write its GDS from gds_folder.
+
+    Magic names a cell saved by path after the whole path, so the script changes folder first.
+    """
+    gds = Path(gds_folder)
+    gds.mkdir(parents=True, exist_ok=True)
+    tcl.add(f"cd {os.path.relpath(gds, folder)}", f"save {cell}", f"gds write {cell}")
+    magic.run("layout", tcl.text(), folder, kit_name, expect=())
+    if not (gds / f"{cell}.gds").is_file():
+        raise magic.MagicError(f"no GDS written for {cell}")

@@ -1,7 +1,6 @@
 """Unit MiM capacitors in a common-centroid grid with a ring of dummy units."""
 
 import math
-import os
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -198,13 +197,7 @@ def build(cell, folder, gds_folder):
     magic.run("unit", unit_script(cell), folder, cell.kit, expect=(f"{cell.name}_unit.mag",))
     unit = read_unit(folder / f"{cell.name}_unit.mag")
     tcl, grid = plan(cell, unit)
-    gds = Path(gds_folder)
-    gds.mkdir(parents=True, exist_ok=True)
-    tcl.add(f"cd {os.path.relpath(gds, folder)}")
-    tcl.add(*write_gds(cell.name))
-    magic.run("layout", tcl.text(), folder, cell.kit)
-    if not (gds / f"{cell.name}.gds").is_file():
-        raise magic.MagicError(f"no GDS written for {cell.name}")
+    write_gds(tcl, cell.name, folder, gds_folder, cell.kit)
     return grid
 
 

@@ -1,6 +1,5 @@
 """Common-centroid quad of two matched pfets with dummies and an n-tap guard ring."""
 
-import os
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -188,13 +187,7 @@ def build(quad, folder, gds_folder):
     top = read_finger(folder / f"{quad.name}_t.mag")
     bottom = read_finger(folder / f"{quad.name}_b.mag")
     tcl, placed = plan(quad, top, bottom)
-    gds = Path(gds_folder)
-    gds.mkdir(parents=True, exist_ok=True)
-    tcl.add(f"cd {os.path.relpath(gds, folder)}")
-    tcl.add(*write_gds(quad.name))
-    magic.run("layout", tcl.text(), folder, quad.kit)
-    if not (gds / f"{quad.name}.gds").is_file():
-        raise magic.MagicError(f"no GDS written for {quad.name}")
+    write_gds(tcl, quad.name, folder, gds_folder, quad.kit)
     return placed
 
 
