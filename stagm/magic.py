@@ -77,6 +77,12 @@ def read_mag(path):
     return layers
 
 
+def layer(layers, name, path):
+    if not layers.get(name):
+        raise MagicError(f"{path} has no {name}")
+    return layers[name]
+
+
 def shapes(rects):
     """Bounding boxes of the groups of touching rectangles."""
     groups = []

@@ -88,8 +88,8 @@ class Unit:
 
 def read_unit(path):
     layers = magic.read_mag(path)
-    plate = magic.shapes(layers["metal3"])
-    metal = sorted(magic.shapes(layers["metal4"]), key=lambda r: r.width * r.height)
+    plate = magic.shapes(magic.layer(layers, "metal3", path))
+    metal = sorted(magic.shapes(magic.layer(layers, "metal4", path)), key=lambda r: r.width * r.height)
     if len(plate) != 1 or len(metal) != 2:
         raise magic.MagicError(f"{path}: expected one bottom plate and two metal4 shapes")
     return Unit(plate=plate[0], top=metal[1], bottom=metal[0])

@@ -7,14 +7,13 @@ from . import magic, netlist
 from .layout import Tcl, hbar, square, vbar, write_gds
 from .magic import Rect, snap
 
-PORTS = ("da", "db", "ga", "gb", "s", "body")
-
 GAP = 0.7           # between neighbouring fingers' outer edges
 BUS = 0.44          # metal2 bus width
 BUS_PITCH = 1.0
 CLEAR = 0.6         # device edge to the first bus
 STUB = 0.4          # metal1 gate stub width
 RING_CLEAR = 1.0    # content to the guard ring's inner edge
+TAP_CONTACT = 0.17
 LANE_OFFSET = 1.5   # metal3 lanes either side of a dummy's centre
 
 
@@ -38,8 +37,8 @@ class Finger:
 
 def read_finger(path):
     layers = magic.read_mag(path)
-    metal = magic.shapes(layers["metal1"])
-    contact = magic.shapes(layers["polycont"])[0]
+    metal = magic.shapes(magic.layer(layers, "metal1", path))
+    contact = magic.shapes(magic.layer(layers, "polycont", path))[0]
     gate = next(shape for shape in metal if shape.touches(contact))
     stripes = [shape for shape in metal if shape is not gate]
     if len(stripes) != 2:
@@ -90,6 +89,12 @@ def plan(quad, top_finger, bottom_finger):
     bus_y["ga_bottom"] = snap(gate_bottom)
     bus_y["gb_bottom"] = snap(gate_bottom - BUS_PITCH)
 
+    # the ring's size is taken to its contacts' centre line
+    content = Rect(xs[0] - finger_width / 2, bus_y["gb_bottom"] - BUS / 2,
+                   xs[-1] + finger_width / 2, bus_y["gb_top"] + BUS / 2)
+    margin = RING_CLEAR + TAP_CONTACT / 2
+    ring = Rect(content.x0 - margin, content.y0 - margin, content.x1 + margin, content.y1 + margin)
+
     lane_x = {"ga": xs[0] - LANE_OFFSET, "da": xs[0] + LANE_OFFSET,
               "db": xs[-1] - LANE_OFFSET, "gb": xs[-1] + LANE_OFFSET}
 
@@ -112,12 +117,16 @@ def plan(quad, top_finger, bottom_finger):
             placed.append({"kind": kind, "row": where, "x": (source.cx + drain.cx) / 2,
                            "y": (source.cy + drain.cy) / 2})
             if kind == "D":
-                # dummy: gate, source and drain on the well, strapped at the gate end
+                # gate, source and drain strapped at the gate end, out to the ring's metal1
                 if where == "top":
-                    band = Rect(source.x0, source.y1 - 0.3, drain.x1, gate.y1)
+                    y0, y1 = source.y1 - 0.3, gate.y1
                 else:
-                    band = Rect(source.x0, gate.y0, drain.x1, source.y0 + 0.3)
-                tcl.paint("metal1", band)
+                    y0, y1 = gate.y0, source.y0 + 0.3
+                tcl.paint("metal1", Rect(source.x0, y0, drain.x1, y1))
+                if x == xs[0]:
+                    tcl.paint("metal1", Rect(ring.x0, y0, source.x0, y1))
+                else:
+                    tcl.paint("metal1", Rect(drain.x1, y0, ring.x1, y1))
                 continue
             drain_net = "da" if kind == "A" else "db"
             gate_net = "ga" if kind == "A" else "gb"
@@ -149,26 +158,11 @@ def plan(quad, top_finger, bottom_finger):
         tcl.via("via2", x, y1)
 
     # n-tap guard ring around everything, on its own port
-    content = Rect(xs[0] - finger_width / 2, bus_y["gb_bottom"] - BUS / 2,
-                   xs[-1] + finger_width / 2, bus_y["gb_top"] + BUS / 2)
-    ring = Rect(content.x0 - RING_CLEAR - 0.085, content.y0 - RING_CLEAR - 0.085,
-                content.x1 + RING_CLEAR + 0.085, content.y1 + RING_CLEAR + 0.085)
     tcl.add(
         f"box values {snap(ring.cx)}um {snap(ring.cy)}um {snap(ring.cx)}um {snap(ring.cy)}um",
         "set ring [dict merge $sky130::ruleset {plus_diff_type nsd plus_contact_type nsc "
         "sub_type nwell full_metal 1 viagl 100 viagr 100 viagt 0 viagb 0}]",
         f"sky130::guard_ring {snap(ring.width)} {snap(ring.height)} $ring")
-
-    # dummies strapped to the ring's metal1
-    for row, y, finger, where in ((top_row, top_y, top_finger, "top"), (bottom_row, bottom_y, bottom_finger, "bottom")):
-        gate = finger.gate.moved(0, y)
-        source = finger.source.moved(0, y)
-        if where == "top":
-            y0, y1 = source.y1 - 0.3, gate.y1
-        else:
-            y0, y1 = gate.y0, source.y0 + 0.3
-        tcl.paint("metal1", Rect(ring.x0, y0, xs[0] + finger.source.x0, y1))
-        tcl.paint("metal1", Rect(xs[-1] + finger.drain.x1, y0, ring.x1, y1))
 
     # ports
     for index, (net, x) in enumerate(sorted(lane_x.items()), start=1):

@@ -119,3 +119,16 @@ def test_schematic_junctions_equal_magic_extraction(built):
     area, perimeter = description.junction
     assert float(fields["ad"]) == pytest.approx(area, rel=0.01)
     assert float(fields["pd"]) == pytest.approx(perimeter, rel=0.01)
+
+
+def test_garbled_or_incomplete_device_layout_fails(tmp_path):
+    from stagm import magic
+    path = tmp_path / "finger.mag"
+    path.write_text("not a layout\n")
+    with pytest.raises(magic.MagicError, match="not a Magic layout"):
+        quad.read_finger(path)
+    path.write_text("magic\ntech sky130A\nmagscale 1 2\n<< metal1 >>\nrect 0 0 10 10\n<< end >>\n")
+    with pytest.raises(magic.MagicError, match="no polycont"):
+        quad.read_finger(path)
+    with pytest.raises(magic.MagicError, match="no metal3"):
+        mim.read_unit(path)
