@@ -1,8 +1,8 @@
 Design review
 =============
 
-The first plan of ``ina`` and ``por`` was reviewed for ordinary operation, for limits and mode
-changes, and for its budgets. The table below holds each finding with the case that fails, its
+The findings on the first plan of ``ina`` and ``por`` concern ordinary operation, limits and mode
+changes, and the budgets. The table below holds each finding with the case that fails, its
 severity, the fix taken (or the reason for none) and the test or run that shows the fix holds. A
 cover that does not exist yet names the part of the work that adds it, and the finding keeps its
 row on ``signoff/pending`` until then. A second review of the plan added three cases, listed after

@@ -108,13 +108,11 @@ def unit_script(cell):
 def plan(cell, unit):
     caps = list(cell.capacitors)
     lane_pitch = 2 * LANE
-    top_lanes = [snap(unit.top.x0 + VIA / 2 + 0.21 + k * lane_pitch) for k in range(len(caps))]
+    top_lanes = [snap(unit.top.x0 + LANE / 2 + k * lane_pitch) for k in range(len(caps))]
     if top_lanes[-1] + VIA / 2 > unit.top.x1:
         raise ValueError(f"{cell.name}: {len(caps)} capacitors need more top-plate lanes than a "
                          f"{cell.w:g} um unit can carry")
     bottom_lanes = [snap(top_lanes[-1] + (k + 1) * lane_pitch) for k in range(len(caps))]
-    if bottom_lanes[0] - top_lanes[-1] - VIA < SPACE:
-        raise ValueError(f"{cell.name}: the plate jogs would touch")
     # no via4 can sit on the MiM contact, so both plates reach into the row gaps: the top plate
     # below its unit on the left, the bottom plate above its unit on the right
     jog = Rect(bottom_lanes[0] - VIA / 2, unit.plate.y1 + JOG_GAP,
@@ -171,11 +169,11 @@ def plan(cell, unit):
     bottom_edge = unit.plate.y0
     bus_y = {}
     for k, cap in enumerate(caps):
-        bus_y[f"{cap}_top"] = snap(top_edge + SPACE + VIA / 2 + 0.21 + k * (VIA + 0.42 + SPACE))
-        bus_y[f"{cap}_bot"] = snap(bottom_edge - SPACE - VIA / 2 - 0.21 - k * (VIA + 0.42 + SPACE))
+        bus_y[f"{cap}_top"] = snap(top_edge + SPACE + LANE / 2 + k * (LANE + SPACE))
+        bus_y[f"{cap}_bot"] = snap(bottom_edge - SPACE - LANE / 2 - k * (LANE + SPACE))
     for net, y in bus_y.items():
         xs = [x for (c, name), x in lane_x.items() if name == net]
-        tcl.paint("metal4", hbar(min(xs) - LANE / 2, max(xs) + LANE / 2, y, VIA + 0.42))
+        tcl.paint("metal4", hbar(min(xs) - LANE / 2, max(xs) + LANE / 2, y, LANE))
         for (c, name), x in lane_x.items():
             if name != net:
                 continue
