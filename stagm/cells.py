@@ -18,6 +18,12 @@ LONG_WMIN = 1.1
 # diffusion past the gate on each side of a single finger, as the kit's generator draws it
 DIFF_EXTENSION = 0.29
 
+
+def junction(finger_w):
+    """Drain and source area (um2) and perimeter (um) of one finger as drawn."""
+    return round(finger_w * DIFF_EXTENSION, 6), round(2 * (finger_w + DIFF_EXTENSION), 6)
+
+
 MIM_MIN = 2.0
 MIM_MAX = 30.0
 
@@ -87,10 +93,7 @@ class Quad:
 
     @property
     def junction(self):
-        """Drain and source area (um2) and perimeter (um) of one finger as drawn."""
-        area = self.finger_w * DIFF_EXTENSION
-        perimeter = 2 * (self.finger_w + DIFF_EXTENSION)
-        return round(area, 6), round(perimeter, 6)
+        return junction(self.finger_w)
 
 
 @dataclass(frozen=True)

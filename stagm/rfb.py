@@ -11,7 +11,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import kit, netlist
-from .cells import DIFF_EXTENSION as EXTENSION
+from .cells import junction
 
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 TEMPS = (0, 37, 60)
@@ -51,7 +51,7 @@ def simulate(process, temp, drawn, folder, kit_name="sky130A"):
     deck = folder / "rfb.sp"
     netlist.render("rfb_leakage.sp.j2", deck, command="python -m stagm.rfb", process=process, temp=temp,
                    drawn=drawn, lib=kit.spice_lib(kit_name), vcm=0.9, step=0.005, w=W, l=L,
-                   ad=round(W * EXTENSION, 4), pd=round(2 * (W + EXTENSION), 4))
+                   ad=junction(W)[0], pd=junction(W)[1])
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
                             env={**os.environ, "OMP_NUM_THREADS": "1"}, check=False)
     (folder / "ngspice.out").write_text(result.stdout + result.stderr)

@@ -2,7 +2,7 @@ import re
 
 import pytest
 
-from stagm import cells, mim, quad
+from stagm import cells, magic, mim, quad
 from stagm.cells import MimArray, Quad
 
 from conftest import ROOT
@@ -109,7 +109,6 @@ def test_quad_schematic_lists_dummies_as_drawn(built):
 
 def test_schematic_junctions_equal_magic_extraction(built):
     # the schematic's ad and pd come from a formula; Magic's own extraction of one finger must agree
-    from stagm import magic
     description = cells.load(ROOT / "design" / "ina_cells.toml")[0]
     folder = built / "cells" / description.name
     magic.run("extract", f"load {description.name}_t\nextract all\next2spice lvs\next2spice -o finger.spice",
@@ -122,7 +121,6 @@ def test_schematic_junctions_equal_magic_extraction(built):
 
 
 def test_garbled_or_incomplete_device_layout_fails(tmp_path):
-    from stagm import magic
     path = tmp_path / "finger.mag"
     path.write_text("not a layout\n")
     with pytest.raises(magic.MagicError, match="not a Magic layout"):
