@@ -8,10 +8,14 @@ class KitError(ValueError):
     pass
 
 
-def kit_root(name="sky130A"):
-    """Return the kit folder under $PDK_ROOT, refusing any kit the tool does not know."""
+def check_name(name):
     if name not in SUPPORTED:
         raise KitError(f"unknown kit {name!r}: stagm supports {', '.join(SUPPORTED)}")
+
+
+def kit_root(name="sky130A"):
+    """Return the kit folder under $PDK_ROOT, refusing any kit the tool does not know."""
+    check_name(name)
     root = os.environ.get("PDK_ROOT")
     if not root:
         raise KitError("PDK_ROOT is not set; it must point at the folder that holds sky130A")

@@ -76,7 +76,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m stagm.rfb", description=__doc__)
     parser.add_argument("--out", default="build/rfb")
     parser.add_argument("--csv", default="doc/rfb_leakage.csv")
-    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
     args = parser.parse_args(argv)
     try:
         rows = study(args.out, args.jobs)
