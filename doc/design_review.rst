@@ -34,9 +34,10 @@ Findings of the first review
      - Without a source-to-bulk axis the tables give MN1 0.409 V of VGS where the circuit needs
        0.503 V, and MP1 0.370 V against 0.474 V.
      - weakens a result
-     - A VSB axis of 0 V to 0.9 V in the tables, and VGS in the 20 % prediction check.
-     - The prediction check against ngspice, with the sizer (pending ``stagm:proof:ina``,
-       ``stagm:tables:*``).
+     - A VSB axis of 0 V to 0.9 V in every device table, and VGS in the 20 % prediction check.
+     - The tables hold the axis (0, 0.45 and 0.9 V), and ``tests/test_lookup.py`` refuses a point
+       just outside it. The prediction check against ngspice comes with the sizer (pending
+       ``stagm:proof:ina``).
    * - 3
      - A pfet_01v8 diode pair simulates as 1.57 TOhm instead of 7.3 TOhm under the default gmin of
        1e-12 S, which is also noiseless. A pfet_01v8_lvt pair moves the high-pass pole into the band
@@ -45,9 +46,10 @@ Findings of the first review
      - Rfb of pfet_01v8 with its well on the middle node. gmin = 1e-15 in ``signoff``'s options
        (``signoff/ina.toml``) and in every deck of the project. A pseudo-resistor table at every
        corner, and the ac bench prints the feedback-node level and the lower -3 dB frequency.
-     - The table's resistance against a direct simulation at one point comes with the device
-       tables (pending ``stagm:tables:pfet_01v8``). The leakage study below reopens the 7 TOhm
-       figure itself (second review, case 3).
+     - The pseudo-resistor tables at every corner, built with drawn junctions, and
+       ``test_pseudo_resistor_agrees_with_a_dc_sweep``, which compares the table with the leakage
+       study's DC sweep at tt, 60 C. The leakage study below reopens the 7 TOhm figure itself
+       (second review, case 3).
    * - 4
      - The delta-VBE core of ``por`` regulates only above about 1.27 V (tt) to 1.40 V (ss, 0 C), so
        on a slow ramp reset is released near 1.0 V, and a dip to 1.2 V is missed.
@@ -92,8 +94,9 @@ Findings of the first review
      - weakens a result
      - Densities of 0.28, 0.67 and 0.71 uV/rtHz at 1 Hz for pfet_01v8_lvt, nfet_01v8 and pfet_01v8
        at 100/8 and 200 nA, measured with nothing else on the gate.
-     - The tables' flicker column against a direct .noise run of one device, with the device
-       tables (pending ``stagm:tables:*``).
+     - ``test_table_point_agrees_with_a_separate_run`` compares the tables' noise at 1 Hz and
+       100 Hz with ``.noise`` of one device alone, for each device. The tables give 0.27, 0.68 and
+       0.72 uV/rtHz for the three probe devices (``test_probe_device_noise_matches_the_plan``).
    * - 10
      - Separate decks for every measurement come to about 243 ngspice runs, 58 to 65 minutes on
        2 cores.
@@ -113,8 +116,9 @@ Findings of the first review
      - minor
      - nfet_01v8 and pfet_01v8 wider than 1.1 um wherever L is 8 um or more, and table sweeps
        inside those geometries.
-     - The cell descriptions refuse such a pfet_01v8 quad (``test_long_narrow_pfet_refused``). The
-       table test at ss comes with the device tables (pending ``stagm:tables:*``).
+     - The cell descriptions refuse such a pfet_01v8 quad (``test_long_narrow_pfet_refused``), the
+       table code refuses such a geometry (``test_narrow_long_devices_are_refused``), and
+       ``test_long_pfet_point_runs_at_ss`` runs a pfet_01v8 table point at ss, 0 C.
 
 Cases of the second review
 --------------------------
@@ -145,10 +149,10 @@ Cases of the second review
        70 dB row. It holds for the plan, found by reading; not simulated, because the amplifier is
        not built.
      - not built yet
-     - 30-sample CMRR and PSRR rows at 70 dB at ss, sf and fs, 0 C, 1.62 V, added to
-       ``signoff/ina.toml`` with the ac bench. The sizer budgets tail output conductance times pair
-       offset there.
-     - ``ina:spec:cmrr_corners_db``, ``ina:spec:psrr_corners_db`` and ``stagm:sizer:ina``.
+     - 30-sample CMRR and PSRR rows at 70 dB at ss, sf and fs, 0 C, 1.62 V, now locked as
+       cmrr_cold_db and psrr_cold_db. The sizer budgets tail output conductance times pair offset
+       there.
+     - ``ina:spec:cmrr_cold_db``, ``ina:spec:psrr_cold_db`` and ``stagm:sizer:ina``.
    * - 3
      - The plan holds the pfet_01v8 pair near 7 TOhm from ss, 0 C to ff, 60 C. The leakage study
        shows that this figure comes from instances without junction area: BSIM4 then takes a fixed
@@ -158,10 +162,10 @@ Cases of the second review
        high-pass pole is then 0.84 Hz, above the 0.27 Hz that the Rfb noise budget allows. The
        extracted netlist carries drawn junctions, so the misses appear after extraction. It holds.
      - still open, listed
-     - Schematics and tables give every device its drawn junction areas. The pseudo-resistor table
-       is built with them, and the sizer sizes Rfb over the physical spread of its leakage, with a
-       bias that tracks temperature if the pole cannot otherwise stay out of the band.
-     - ``stagm:tables:pfet_01v8``, ``stagm:sizer:ina`` and ``ina:spec:noise_uvrms``.
+     - Schematics and tables give every device its drawn junction areas, and the pseudo-resistor
+       tables are built with them. The sizer sizes Rfb over the physical spread of its leakage,
+       with a bias that tracks temperature if the pole cannot otherwise stay out of the band.
+     - ``stagm:sizer:ina`` and ``ina:spec:noise_uvrms``.
 
 Pseudo-resistor leakage study
 -----------------------------
