@@ -94,8 +94,8 @@ Findings of the first review
      - weakens a result
      - Densities of 0.28, 0.67 and 0.71 uV/rtHz at 1 Hz for pfet_01v8_lvt, nfet_01v8 and pfet_01v8
        at 100/8 and 200 nA, measured with nothing else on the gate.
-     - ``test_table_point_agrees_with_a_separate_run`` compares the tables' noise at 1 Hz and
-       100 Hz with ``.noise`` of one device alone, for each device. The tables give 0.27, 0.68 and
+     - ``test_table_point_agrees_with_a_separate_run`` compares the tables' noise at 1 Hz, 100 Hz
+       and 1 MHz with ``.noise`` of one device alone, for each device. The tables give 0.27, 0.68 and
        0.72 uV/rtHz for the three probe devices (``test_probe_device_noise_matches_the_plan``).
    * - 10
      - Separate decks for every measurement come to about 243 ngspice runs, 58 to 65 minutes on

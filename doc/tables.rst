@@ -133,8 +133,8 @@ Accuracy
 At grid points the tests compare each kind of figure with a separate ngspice run of one device:
 drain current from the branch within 1 %, gm against a finite difference of the current within 2 %,
 fT against gm / (2 pi cgg) from the operating point within 1 % and against the frequency of unit
-current gain within 10 %, and the input noise at 1 Hz and 100 Hz against ``.noise`` of the device
-alone within 3 %. The pseudo-resistor's resistance agrees with the leakage study's DC sweep within
+current gain within 10 %, and the input noise at 1 Hz, 100 Hz and 1 MHz (where the white column
+carries most of it) against ``.noise`` of the device alone within 3 %. The pseudo-resistor's resistance agrees with the leakage study's DC sweep within
 5 % at tt, 60 C, and one pfet_01v8 point at ss, 0 C runs and agrees with its table.
 
 Between the grid lines the lookup was compared with separate runs at 45 points, 15 of each device in

@@ -42,6 +42,14 @@ def compare(point, work):
                     lookup.input_noise(values, tables.WIDTH, 1) / check["noise_1hz_v_rthz"] - 1)
 
 
+def largest(rows):
+    """The largest error of any figure, by device."""
+    worst = {}
+    for row in rows:
+        worst[row[0]] = max(worst.get(row[0], 0.0), *(abs(value) for value in row[6:]))
+    return worst
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m stagm.table_study", description=__doc__)
     parser.add_argument("--work", default="build/table-study")
@@ -63,10 +71,7 @@ def main(argv=None):
                               + [f"{value:+.3f}" for value in row[6:]]))
     Path(args.csv).write_text("\n".join(lines) + "\n")
     print("\n".join(lines))
-    worst = {}
-    for row in rows:
-        worst[row[0]] = max(worst.get(row[0], 0), *(abs(value) for value in row[6:]))
-    for device, error in worst.items():
+    for device, error in largest(rows).items():
         print(f"{device}: largest error {error:.1%}")
     return 0
 

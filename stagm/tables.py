@@ -221,7 +221,7 @@ def pair_heading(process, temp):
 
 
 CHECK_FIGURES = ("drain_current_a", "gm_s", "ft_op_hz", "gm_difference_s", "ft_ac_hz",
-                 "noise_1hz_v_rthz", "noise_100hz_v_rthz")
+                 "noise_1hz_v_rthz", "noise_100hz_v_rthz", "noise_1mhz_v_rthz")
 
 
 def figures(text, names):

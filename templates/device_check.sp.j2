@@ -34,12 +34,14 @@ ac dec 20 1 100g
 let gain = abs(i(vd)) / abs(i(vg))
 meas ac ft_ac_hz when gain=1 fall=1
 
-noise v(out) vg dec 1 1 100
+noise v(out) vg dec 1 1 1meg
 setplot previous
 let low = inoise_spectrum[0]
-let high = inoise_spectrum[2]
+let middle = inoise_spectrum[2]
+let high = inoise_spectrum[6]
 echo "noise_1hz_v_rthz = $&low"
-echo "noise_100hz_v_rthz = $&high"
+echo "noise_100hz_v_rthz = $&middle"
+echo "noise_1mhz_v_rthz = $&high"
 quit 0
 .endc
 .end

@@ -112,6 +112,9 @@ def test_table_point_agrees_with_a_separate_run(tmp_path, device, process, temp,
     assert lookup.input_noise(values, tables.WIDTH, 1) == pytest.approx(check["noise_1hz_v_rthz"], rel=0.03)
     assert lookup.input_noise(values, tables.WIDTH, 100) == pytest.approx(check["noise_100hz_v_rthz"], rel=0.03)
     assert values["flicker_1hz_v2um_hz"] > 10 * values["white_v2um_hz"]
+    # at 1 MHz the white column carries most of the density
+    assert lookup.input_noise(values, tables.WIDTH, 1e6) == pytest.approx(check["noise_1mhz_v_rthz"], rel=0.03)
+    assert values["flicker_1hz_v2um_hz"] / 1e6 ** values["flicker_slope"] < values["white_v2um_hz"]
 
 
 def test_point_between_the_grid_lines_agrees_with_a_separate_run(tmp_path):
@@ -153,3 +156,5 @@ def test_pseudo_resistor_table_holds_the_reviewed_figures():
                                                        rel=1e-3)
     lvt = lookup.pseudo_resistor("pfet_01v8_lvt", "middle", 2.0, "ff", 60)
     assert lvt["r_ohm"] < 1e9
+    # the lvt pair conducts through its channel, whose thermal noise the models do give
+    assert lvt["sim_noise_a_rthz"] == pytest.approx(lvt["noise_a_rthz"], rel=0.5)
