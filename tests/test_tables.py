@@ -142,7 +142,7 @@ def test_pseudo_resistor_agrees_with_a_dc_sweep(tmp_path):
     assert row["r_ohm"] == pytest.approx(swept["rfb_ohm"], rel=0.05)
 
 
-def test_pseudo_resistor_table_holds_the_reviewed_figures():
+def test_pseudo_resistor_table_holds_the_design_review_figures():
     for temp, expected in ((37, 14e12), (60, 1.26e12)):
         middle = lookup.pseudo_resistor("pfet_01v8", "middle", 2.0, "tt", temp)
         output = lookup.pseudo_resistor("pfet_01v8", "output", 2.0, "tt", temp)
