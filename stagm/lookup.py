@@ -9,14 +9,13 @@ import numpy as np
 from scipy.interpolate import PchipInterpolator
 from scipy.optimize import brentq
 
-from . import kit
-from .tables import (AXES, COLUMNS, DEVICES, PAIR_COLUMNS, PROCESSES, TEMPS, TableError, table_path)
+from . import kit, spice
+from .tables import AXES, COLUMNS, PAIR_COLUMNS, TableError, check_corner, table_path
 
 TABLES = Path(__file__).resolve().parent.parent / "tables"
 
 # a point this close to an axis end counts as on it
 SLACK = 1e-9
-
 
 
 def _rows(path):
@@ -33,14 +32,8 @@ def _rows(path):
     return list(csv.reader(body))
 
 
-def _float(path, number, name, text):
-    try:
-        value = float(text)
-    except ValueError:
-        raise TableError(f"{path}, row {number}: {name} is not a number: {text!r}") from None
-    if not math.isfinite(value):
-        raise TableError(f"{path}, row {number}: {name} is not finite: {text!r}")
-    return value
+def _float(path, row, name, text):
+    return spice.number(text, f"{path}, row {row}: {name}", TableError)
 
 
 class Table:
@@ -75,10 +68,6 @@ class Table:
         # columns that are positive everywhere are interpolated on a log scale
         self.logarithmic = [bool(np.all(self.data[..., index] > 0)) for index in range(len(COLUMNS))]
         self._curves = {}
-
-    @property
-    def lengths(self):
-        return self.axes[0]
 
     def _range(self, name, value, axis):
         low, high = axis[0], axis[-1]
@@ -185,31 +174,21 @@ def input_noise(values, w, frequency):
     return math.sqrt((flicker + values["white_v2um_hz"]) / w)
 
 
-def _check(device, process, temp, kit_name):
-    kit.check_name(kit_name)
-    if device not in DEVICES:
-        raise TableError(f"unknown device {device!r}; the tables hold {', '.join(DEVICES)}")
-    if process not in PROCESSES:
-        raise TableError(f"unknown process corner {process!r}; the tables hold {', '.join(PROCESSES)}")
-    if temp not in TEMPS:
-        raise TableError(f"no tables at {temp} C; they are swept at {', '.join(map(str, TEMPS))} C")
-
-
 @lru_cache(maxsize=None)
 def _load(path, device):
     return Table(path, device)
 
 
 def load(device, process, temp, folder=TABLES, kit_name="sky130A"):
-    _check(device, process, temp, kit_name)
+    kit.check_name(kit_name)
+    check_corner(device, process, temp)
     return _load(str(table_path(folder, device, process, temp)), device)
 
 
 def pseudo_resistor(device, well, w, process, temp, folder=TABLES, kit_name="sky130A"):
     """Zero-bias resistance and noise of one pseudo-resistor pair, as tabulated."""
     kit.check_name(kit_name)
-    if process not in PROCESSES or temp not in TEMPS:
-        raise TableError(f"no pseudo-resistor table at {process}, {temp} C")
+    check_corner(None, process, temp)
     path = table_path(folder, "pseudo_resistor", process, temp)
     rows = _rows(path)
     if tuple(rows[0]) != PAIR_COLUMNS:

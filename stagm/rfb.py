@@ -1,16 +1,12 @@
 """Zero-bias resistance of the pseudo-resistor pair over corners, with and without junction areas."""
 
 import argparse
-import math
 import os
-import re
-import shutil
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import kit, netlist
+from . import kit, netlist, spice
 from .cells import junction
 
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
@@ -25,20 +21,7 @@ class StudyError(RuntimeError):
 
 
 def parse(text):
-    """Figures printed as 'name = number'; a missing or unreadable one fails."""
-    values = {}
-    for name in FIGURES:
-        match = re.search(rf"^{name} = (\S+)\s*$", text, re.M)
-        if not match:
-            raise StudyError(f"ngspice printed no {name}")
-        try:
-            value = float(match.group(1))
-        except ValueError:
-            raise StudyError(f"{name} is not a number: {match.group(1)!r}") from None
-        if not math.isfinite(value):
-            raise StudyError(f"{name} is not finite: {value}")
-        values[name] = value
-    return values
+    return spice.figures(text, FIGURES, StudyError)
 
 
 def simulate(process, temp, drawn, folder, kit_name="sky130A"):
@@ -46,18 +29,11 @@ def simulate(process, temp, drawn, folder, kit_name="sky130A"):
         raise StudyError(f"unknown process corner {process!r}")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    if shutil.which("ngspice") is None:
-        raise StudyError("ngspice is not on PATH")
     deck = folder / "rfb.sp"
     netlist.render("rfb_leakage.sp.j2", deck, command="python -m stagm.rfb", process=process, temp=temp,
                    drawn=drawn, lib=kit.spice_lib(kit_name), vcm=0.9, step=0.005, w=W, l=L,
                    ad=junction(W)[0], pd=junction(W)[1])
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
-                            env={**os.environ, "OMP_NUM_THREADS": "1"}, check=False)
-    (folder / "ngspice.out").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise StudyError(f"ngspice failed in {folder} (exit {result.returncode})")
-    return parse(result.stdout)
+    return parse(spice.run(deck, folder, StudyError))
 
 
 def study(out, jobs):

@@ -4,14 +4,12 @@ import argparse
 import math
 import os
 import re
-import shutil
-import subprocess
 import sys
 import time
 from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
 
-from . import kit, netlist
+from . import kit, netlist, spice
 from .cells import LONG_L, LONG_WMIN, junction
 
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
@@ -57,33 +55,22 @@ def check_geometry(device, w, l):
                          f"keep W above {LONG_WMIN} um where L is {LONG_L:g} um or more")
 
 
+def check_corner(device, process, temp):
+    """Refuse a device, process corner or temperature that the tables do not hold; None skips one."""
+    if device is not None and device not in DEVICES:
+        raise TableError(f"unknown device {device!r}; the tables hold {', '.join(DEVICES)}")
+    if process not in PROCESSES:
+        raise TableError(f"unknown process corner {process!r}; the tables hold {', '.join(PROCESSES)}")
+    if temp not in TEMPS:
+        raise TableError(f"no tables at {temp} C; they are swept at {', '.join(map(str, TEMPS))} C")
+
+
 def table_path(folder, device, process, temp):
     return Path(folder) / device / f"{process}_{temp}c.csv"
 
 
 def _number(text, what):
-    try:
-        value = float(text)
-    except ValueError:
-        raise TableError(f"{what} is not a number: {text!r}") from None
-    if not math.isfinite(value):
-        raise TableError(f"{what} is not finite: {text!r}")
-    return value
-
-
-def _ngspice(deck, folder):
-    if shutil.which("ngspice") is None:
-        raise TableError("ngspice is not on PATH")
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
-                            env={**os.environ, "OMP_NUM_THREADS": "1"}, check=False)
-    text = result.stdout + result.stderr
-    (folder / "ngspice.out").write_text(text)
-    if result.returncode != 0:
-        raise TableError(f"ngspice failed in {folder} (exit {result.returncode})")
-    errors = [line for line in text.splitlines() if re.match(r"\s*(error|fatal)", line, re.I)]
-    if errors:
-        raise TableError(f"ngspice reported an error in {folder}: {errors[0].strip()}")
-    return text
+    return spice.number(text, what, TableError)
 
 
 def _device_rows(text, device, lengths):
@@ -140,10 +127,7 @@ def write_table(path, heading, names, rows):
 
 def sweep(device, process, temp, folder, kit_name="sky130A"):
     """One ngspice run over every length and bias of one device; returns the table's rows."""
-    if device not in DEVICES:
-        raise TableError(f"unknown device {device!r}; the tables hold {', '.join(DEVICES)}")
-    if process not in PROCESSES:
-        raise TableError(f"unknown process corner {process!r}")
+    check_corner(device, process, temp)
     lengths = DEVICES[device]["lengths"]
     for l in lengths:
         check_geometry(device, WIDTH, l)
@@ -154,7 +138,7 @@ def sweep(device, process, temp, folder, kit_name="sky130A"):
     netlist.render("device_sweep.sp.j2", deck, device=device, process=process, temp=temp,
                    lib=kit.spice_lib(kit_name), polarity=DEVICES[device]["polarity"], lengths=lengths,
                    w=WIDTH, ad=ad, pd=pd, vgs=VGS, vds=VDS, vsb=VSB)
-    text = _ngspice(deck, folder)
+    text = spice.run(deck, folder, TableError)
     if "sweep done" not in text:
         raise TableError(f"the sweep in {folder} did not finish")
     return _device_rows(text, device, lengths)
@@ -200,14 +184,13 @@ def _pair_rows(text, temp):
 
 
 def pseudo_resistor(process, temp, folder, kit_name="sky130A"):
-    if process not in PROCESSES:
-        raise TableError(f"unknown process corner {process!r}")
+    check_corner(None, process, temp)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / "pairs.sp"
     netlist.render("pseudo_resistor.sp.j2", deck, process=process, temp=temp, lib=kit.spice_lib(kit_name),
                    vcm=PAIR_VCM, pairs=pairs())
-    text = _ngspice(deck, folder)
+    text = spice.run(deck, folder, TableError)
     if "pairs done" not in text:
         raise TableError(f"the pair run in {folder} did not finish")
     return _pair_rows(text, temp)
@@ -225,22 +208,12 @@ CHECK_FIGURES = ("drain_current_a", "gm_s", "ft_op_hz", "gm_difference_s", "ft_a
 
 
 def figures(text, names):
-    """Figures printed as 'name = number'; a missing or unreadable one fails."""
-    values = {}
-    for name in names:
-        match = re.search(rf"^{name}\s*=\s*(\S+)\s*$", text, re.M)
-        if not match:
-            raise TableError(f"ngspice printed no {name}")
-        values[name] = _number(match.group(1), name)
-    return values
+    return spice.figures(text, names, TableError)
 
 
 def check_point(device, process, temp, l, vgs, vds, vsb, folder, w=WIDTH, step=0.005, kit_name="sky130A"):
     """A separate run of one device at one bias: operating point, finite difference, current gain, noise."""
-    if device not in DEVICES:
-        raise TableError(f"unknown device {device!r}; the tables hold {', '.join(DEVICES)}")
-    if process not in PROCESSES:
-        raise TableError(f"unknown process corner {process!r}")
+    check_corner(device, process, temp)
     check_geometry(device, w, l)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -249,7 +222,7 @@ def check_point(device, process, temp, l, vgs, vds, vsb, folder, w=WIDTH, step=0
     netlist.render("device_check.sp.j2", deck, device=device, process=process, temp=temp,
                    lib=kit.spice_lib(kit_name), sign=1 if DEVICES[device]["polarity"] == "n" else -1,
                    l=l, w=w, ad=ad, pd=pd, vgs=vgs, vds=vds, vsb=vsb, step=step)
-    return figures(_ngspice(deck, folder), CHECK_FIGURES)
+    return figures(spice.run(deck, folder, TableError), CHECK_FIGURES)
 
 
 def _job(kind, name, process, temp, work, out, kit_name):
