@@ -4,9 +4,9 @@ PY := $(VENV)/bin/python
 READY := $(VENV)/.ready
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all layouts tables tables-tt test study-rfb study-tables clean
+.PHONY: all layouts tables tables-tt size netlist rebuild proof test study-rfb study-tables clean
 
-all: layouts
+all: layouts size netlist
 
 $(READY): pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -25,7 +25,23 @@ tables: $(READY)
 tables-tt: $(READY)
 	$(PY) -m stagm.tables --out build/tables --work build/table-runs-tt --process tt
 
-test: all tables-tt
+# the design point from the locked limits and the tables, and the netlist rendered from it
+size: $(READY)
+	$(PY) -m stagm.sizer --limits signoff/ina.limits.toml --tables tables --out design/ina.toml
+
+netlist: $(READY)
+	$(PY) -m stagm.netlist design/ina.toml --out netlist/ina.spice
+
+# both again into build/, for signoff to compare with the committed ones
+rebuild: $(READY)
+	$(PY) -m stagm.sizer --limits signoff/ina.limits.toml --tables tables --out build/design/ina.toml
+	$(PY) -m stagm.netlist build/design/ina.toml --out build/netlist/ina.spice
+
+# the sizer's device predictions against ngspice at tt, 37 C, 1.8 V
+proof: $(READY)
+	$(PY) -m stagm.proof --design design/ina.toml --netlist netlist/ina.spice --work build/proof
+
+test: layouts tables-tt rebuild proof
 	$(PY) -m pytest -q
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 

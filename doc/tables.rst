@@ -4,8 +4,8 @@ Device tables
 The sizer works from tables of nfet_01v8, pfet_01v8 and pfet_01v8_lvt swept in ngspice with the
 kit's combined models. There is one table for each device, process corner (tt, ss, ff, sf, fs) and
 temperature (0 C, 37 C, 60 C), stored as ``tables/DEVICE/PROCESS_TEMPc.csv``, and a pseudo-resistor
-table for each corner in ``tables/pseudo_resistor/``. ``make tables`` writes all 60 files, and
-``stagm.lookup`` reads them.
+table and a stack table for each corner in ``tables/pseudo_resistor/`` and ``tables/stack/``.
+``make tables`` writes all 75 files, and ``stagm.lookup`` reads them.
 
 Device tables
 -------------
@@ -114,6 +114,22 @@ junction-dominated Rfb as noiseless), so benches inject ``noise_a_rthz`` instead
      - 7.43 TOhm
      - 0.63 TOhm
 
+Stack tables
+------------
+
+The sizer makes channels longer than 20 um from units of L = 20 um in series, and reads such a stack
+as one unit of the stack's W/L. Its flicker density then falls with the square of the unit count in
+power, as the gate area grows, but its white density is lower than that of the single unit at the
+same current, which the device tables cannot show. Each stack table holds nfet_01v8, pfet_01v8 and
+pfet_01v8_lvt stacks of 1, 2, 3, 4 and 6 units of W = 5 um times the count, at three currents per
+device (gm/ID of about 24, 16 and 10 /V for one 5/20 unit at tt, 37 C) and 0.3 V across the stack.
+Every stack gets its own gate voltage, solved in the deck for the wanted current within 0.5 %.
+``white_ratio`` is the stack's input-referred white density over that of the single unit, taken
+from the thermal contributions of its units at 1 Hz, and ``flicker_ratio`` the same for flicker.
+At tt, 37 C the white ratio of nfet_01v8 is about 0.79, 0.72, 0.68 and 0.65 for 2, 3, 4 and 6 units,
+and 0.90 to 0.95 for both pfets. ``lookup.stack_white`` interpolates the ratio linearly in log
+ID/W and in the unit count, and refuses a current or count outside the table.
+
 Lookup
 ------
 
@@ -124,7 +140,7 @@ interpolates linearly in log L. Columns that are positive everywhere are interpo
 logarithms. A gm/ID is solved on the falling side of the weak-inversion peak. A point outside any
 axis, or a gm/ID or ID/W outside the range that the table holds at that L, VDS and VSB, is refused
 with an error that names the axis and its range. ``lookup.pseudo_resistor`` returns the row of one
-pair. A missing file, a garbled or truncated table, an unknown device, corner or temperature, and
+pair, and ``lookup.stack_white`` the white ratio of one stack. A missing file, a garbled or truncated table, an unknown device, corner or temperature, and
 any kit other than sky130A fail with a clear error.
 
 Accuracy

@@ -1,7 +1,8 @@
-"""Interpolated reads of the committed device and pseudo-resistor tables."""
+"""Interpolated reads of the committed device, stack and pseudo-resistor tables."""
 
 import csv
 import math
+from bisect import bisect_right
 from functools import lru_cache
 from pathlib import Path
 
@@ -10,7 +11,8 @@ from scipy.interpolate import PchipInterpolator
 from scipy.optimize import brentq
 
 from . import kit, spice
-from .tables import AXES, COLUMNS, PAIR_COLUMNS, TableError, check_corner, table_path
+from .tables import (AXES, COLUMNS, PAIR_COLUMNS, STACK_COLUMNS, STACK_SERIES, TableError, check_corner,
+                     table_path)
 
 TABLES = Path(__file__).resolve().parent.parent / "tables"
 
@@ -34,6 +36,58 @@ def _rows(path):
 
 def _float(path, row, name, text):
     return spice.number(text, f"{path}, row {row}: {name}", TableError)
+
+
+def _sign(value):
+    return (value > 0) - (value < 0)
+
+
+def _place(axis, x):
+    """The step of axis that holds x, and x's offset into it with its square and cube."""
+    x = float(x)
+    index = min(max(bisect_right(axis, x) - 1, 0), len(axis) - 2)
+    offset = x - axis[index]
+    return index, offset, offset * offset, offset * offset * offset
+
+
+def _end_tangent(step, next_step, slope, next_slope):
+    tangent = ((2 * step + next_step) * slope - step * next_slope) / (step + next_step)
+    if _sign(tangent) != _sign(slope):
+        return 0.0
+    if _sign(slope) != _sign(next_slope) and abs(tangent) > 3 * abs(slope):
+        return 3 * slope
+    return tangent
+
+
+def _inner_tangent(step, last_step, before, after):
+    if before > 0 and after > 0 or before < 0 and after < 0:
+        wide = 2 * step + last_step
+        narrow = step + 2 * last_step
+        return 1.0 / ((wide / before + narrow / after) / (wide + narrow))
+    return 0.0
+
+
+def _read(steps, values, place):
+    """One monotone cubic through values, read where place says.
+
+    The arithmetic is that of scipy's PchipInterpolator, step for step, and gives the same bits.
+    """
+    index, offset, square, cube = place
+    slopes = [(high - low) / step for low, high, step in zip(values, values[1:], steps)]
+    step, slope = steps[index], slopes[index]
+    if len(steps) == 1:
+        left = right = slope
+    else:
+        if index == 0:
+            left = _end_tangent(step, steps[1], slope, slopes[1])
+        else:
+            left = _inner_tangent(step, steps[index - 1], slopes[index - 1], slope)
+        if index == len(steps) - 1:
+            right = _end_tangent(step, steps[index - 1], slope, slopes[index - 1])
+        else:
+            right = _inner_tangent(steps[index + 1], step, slope, slopes[index + 1])
+    bend = (left + right - 2 * slope) / step
+    return values[index] + left * offset + ((slope - left) / step - bend) * square + bend / step * cube
 
 
 class Table:
@@ -67,7 +121,18 @@ class Table:
         self.data = data[:, len(AXES):].reshape(shape + (len(COLUMNS),))
         # columns that are positive everywhere are interpolated on a log scale
         self.logarithmic = [bool(np.all(self.data[..., index] > 0)) for index in range(len(COLUMNS))]
-        self._curves = {}
+        self._nodes = [tuple(axis.tolist()) for axis in self.axes]
+        self._steps = [tuple(np.diff(axis).tolist()) for axis in self.axes]
+        self._coefficients = None
+        self._curves = lru_cache(maxsize=4096)(self._curve)
+
+    # the cache holds a bound method, which pickle cannot take, so a copy starts with an empty one
+    def __getstate__(self):
+        return {name: value for name, value in self.__dict__.items() if name != "_curves"}
+
+    def __setstate__(self, state):
+        self.__dict__.update(state)
+        self._curves = lru_cache(maxsize=4096)(self._curve)
 
     def _range(self, name, value, axis):
         low, high = axis[0], axis[-1]
@@ -85,29 +150,50 @@ class Table:
         share = (math.log(l) - math.log(axis[upper - 1])) / (math.log(axis[upper]) - math.log(axis[upper - 1]))
         return [(upper - 1, 1.0 - share), (upper, share)]
 
-    def _curve(self, i, column):
-        key = (i, column)
-        if key not in self._curves:
-            values = self.data[i, :, :, :, column]
-            if self.logarithmic[column]:
-                values = np.log(values)
-            self._curves[key] = PchipInterpolator(self.axes[1], values, axis=0)
-        return self._curves[key]
+    def _vgs_coefficients(self):
+        """Coefficients of the cubics along VGS, by VGS step, L, column, VSB, VDS and power."""
+        if self._coefficients is None:
+            for axis in self.axes[2:]:
+                if len(axis) < 2:
+                    raise ValueError("`x` must contain at least 2 elements.")
+            values = np.where(self.logarithmic, np.log(np.where(self.logarithmic, self.data, 1.0)), self.data)
+            coefficients = PchipInterpolator(self.axes[1], values, axis=1).c
+            self._coefficients = np.ascontiguousarray(coefficients.transpose(1, 2, 5, 4, 3, 0))
+        return self._coefficients
 
-    def _at_vgs(self, column, weights, vgs, vds, vsb):
+    def _columns(self, columns, weights, points, vds, vsb):
         """Monotone cubics along VGS, VDS and VSB in turn, blended over the two nearest lengths.
 
-        vgs may be a number or an array of them.
+        columns holds indices into COLUMNS, and the result has a row for each VGS in points.
         """
-        points = np.atleast_1d(np.asarray(vgs, dtype=float))
-        total = np.zeros(len(points))
-        for i, weight in weights:
-            planes = self._curve(i, column)(points)
-            lines = PchipInterpolator(self.axes[2], planes, axis=1)(vds)
-            total += weight * PchipInterpolator(self.axes[3], lines, axis=1)(vsb)
-        if self.logarithmic[column]:
-            total = np.exp(total)
-        return float(total[0]) if np.ndim(vgs) == 0 else total
+        coefficients = self._vgs_coefficients()
+        across, along = _place(self._nodes[2], vds), _place(self._nodes[3], vsb)
+        rows = []
+        for vgs in points:
+            index, offset, square, cube = _place(self._nodes[1], vgs)
+            total = [0.0] * len(columns)
+            for i, weight in weights:
+                for slot, column in enumerate(columns):
+                    ends = [_read(self._steps[2], [c3 + c2 * offset + c1 * square + c0 * cube
+                                                   for c0, c1, c2, c3 in line], across)
+                            for line in coefficients[index, i, column].tolist()]
+                    total[slot] += weight * _read(self._steps[3], ends, along)
+            rows.append(total)
+        logarithmic = [self.logarithmic[column] for column in columns]
+        # numpy's exp rather than math.exp, which can differ from it in the last bit
+        return [[float(np.exp(value)) if log else value for value, log in zip(row, logarithmic)] for row in rows]
+
+    def _at_vgs(self, column, weights, vgs, vds, vsb):
+        """One column at vgs, a number or an array of them."""
+        if np.ndim(vgs) == 0:
+            return self._columns([column], weights, [vgs], vds, vsb)[0][0]
+        return np.array([row[0] for row in self._columns([column], weights, vgs, vds, vsb)])
+
+    def _curve(self, column, weights, vds, vsb):
+        """One column over the whole VGS axis."""
+        curve = self._at_vgs(column, weights, self.axes[1], vds, vsb)
+        curve.setflags(write=False)
+        return curve
 
     def _vgs_for(self, name, target, weights, vds, vsb):
         """VGS at which gm/ID (on its falling side) or ID/W (rising) takes a value."""
@@ -115,7 +201,7 @@ class Table:
         label = {"gm_id_1_v": "gm/ID", "id_w_a_um": "ID/W"}[name]
         unit = {"gm_id_1_v": "/V", "id_w_a_um": "A/um"}[name]
         grid = self.axes[1]
-        curve = self._at_vgs(column, weights, grid, vds, vsb)
+        curve = self._curves(column, tuple(weights), vds, vsb)
         if name == "gm_id_1_v":
             # above the weak-inversion peak gm/ID falls as VGS rises
             start = int(np.argmax(curve))
@@ -135,12 +221,16 @@ class Table:
             if min(left, right) <= target <= max(left, right):
                 if left == right:
                     return float(grid[index])
-                return brentq(lambda vgs: self._at_vgs(column, weights, vgs, vds, vsb) - target,
-                              grid[index], grid[index + 1], xtol=1e-9)
+                # brentq starts at the bracket's ends, whose values the curve already holds
+                ends = {grid[index]: left, grid[index + 1]: right}
+
+                def miss(vgs):
+                    return (ends[vgs] if vgs in ends else self._at_vgs(column, weights, vgs, vds, vsb)) - target
+
+                return brentq(miss, grid[index], grid[index + 1], xtol=1e-9)
         return float(grid[start] if abs(target - curve[start]) < abs(target - curve[-1]) else grid[-1])
 
-    def point(self, l, vds, vsb, vgs=None, gm_id=None, id_w=None):
-        """Every column at one point, given by VGS, gm/ID or ID/W, and the VGS used."""
+    def _bias(self, l, vds, vsb, vgs, gm_id, id_w):
         given = {name: value for name, value in (("vgs", vgs), ("gm_id_1_v", gm_id), ("id_w_a_um", id_w))
                  if value is not None}
         if len(given) != 1:
@@ -153,17 +243,29 @@ class Table:
             vgs = self._range("VGS (V)", value, self.axes[1])
         else:
             vgs = self._vgs_for(name, value, weights, vds, vsb)
-        values = {"vgs_v": float(vgs)}
-        for index, column in enumerate(COLUMNS):
-            values[column] = self._at_vgs(index, weights, vgs, vds, vsb)
+        return weights, vds, vsb, vgs, name, value
+
+    def point(self, l, vds, vsb, vgs=None, gm_id=None, id_w=None):
+        """Every column at one point, given by VGS, gm/ID or ID/W, and the VGS used."""
+        weights, vds, vsb, vgs, name, value = self._bias(l, vds, vsb, vgs, gm_id, id_w)
+        values = {"vgs_v": float(vgs), **dict.fromkeys(COLUMNS)}
         if name != "vgs":
             values[name] = value
+        wanted = [index for index, column in enumerate(COLUMNS) if column != name]
+        found = self._columns(wanted, weights, [vgs], vds, vsb)[0]
+        values.update(zip([COLUMNS[index] for index in wanted], found))
         return values
 
     def at(self, column, l, vds, vsb, vgs=None, gm_id=None, id_w=None):
+        """One column at one point, without interpolating the others."""
         if column not in COLUMNS and column != "vgs_v":
             raise TableError(f"unknown column {column!r}; the table holds {', '.join(COLUMNS)}")
-        return self.point(l, vds, vsb, vgs=vgs, gm_id=gm_id, id_w=id_w)[column]
+        weights, vds, vsb, vgs, name, value = self._bias(l, vds, vsb, vgs, gm_id, id_w)
+        if column == "vgs_v":
+            return float(vgs)
+        if column == name:
+            return value
+        return self._at_vgs(COLUMNS.index(column), weights, vgs, vds, vsb)
 
 
 def input_noise(values, w, frequency):
@@ -207,3 +309,71 @@ def pseudo_resistor(device, well, w, process, temp, folder=TABLES, kit_name="sky
         raise TableError(f"{path} holds no {device} pair with its wells on the {well} node")
     raise TableError(f"{path} holds {device} pairs ({well} wells) of W = "
                      f"{', '.join(f'{width:g}' for width in widths)} um, not {w:g} um")
+
+
+def _linear(axis, values, x):
+    index = min(max(bisect_right(axis, x) - 1, 0), len(axis) - 2)
+    share = (x - axis[index]) / (axis[index + 1] - axis[index])
+    return values[index] + share * (values[index + 1] - values[index])
+
+
+@lru_cache(maxsize=None)
+def _stacks(path, device):
+    """White-noise ratios of one device's stacks by series, and the currents they are tabulated at."""
+    rows = _rows(path)
+    if tuple(rows[0]) != STACK_COLUMNS:
+        raise TableError(f"{path}: header {','.join(rows[0])} is not the stack table's")
+    ratios = {}
+    for number, row in enumerate(rows[1:], start=1):
+        if len(row) != len(STACK_COLUMNS):
+            raise TableError(f"{path}, row {number}: {len(row)} fields where {len(STACK_COLUMNS)} belong")
+        series, id_w, white, flicker = (_float(path, number, name, text)
+                                        for name, text in zip(STACK_COLUMNS[1:], row[1:]))
+        if min(series, id_w, white, flicker) <= 0:
+            raise TableError(f"{path}, row {number}: series, current and ratios must be positive")
+        if row[0] != device:
+            continue
+        points = ratios.setdefault(series, {})
+        if id_w in points:
+            raise TableError(f"{path}: {device} stack of {series:g} at {id_w:g} A/um is there twice")
+        points[id_w] = white
+    if not ratios:
+        raise TableError(f"{path} holds no {device} stacks")
+    currents = sorted(next(iter(ratios.values())))
+    if len(ratios) < 2 or len(currents) < 2:
+        raise TableError(f"{path}: the {device} stacks need two series counts and two currents at least")
+    for series, points in ratios.items():
+        if sorted(points) != currents:
+            raise TableError(f"{path}: the {device} stack of {series:g} is not tabulated at the currents "
+                             "of the others")
+    counts = sorted(ratios)
+    return counts, currents, [[ratios[series][id_w] for id_w in currents] for series in counts]
+
+
+def stack_white(device, series, id_w, process, temp, folder=TABLES, kit_name="sky130A"):
+    """White-noise amplitude of a stack of series units over that of one unit of the stack's W/L.
+
+    id_w is the current over the width of that one unit (A/um). The ratio is linear in log(id_w)
+    between the tabulated currents, and linear in series between the tabulated counts.
+    """
+    kit.check_name(kit_name)
+    check_corner(device, process, temp)
+    low, high = STACK_SERIES[0], STACK_SERIES[-1]
+    if not low <= series <= high:
+        raise TableError(f"a stack of {series:g} in series is outside the table's {low} to {high}")
+    if series == 1:
+        return 1.0
+    if not id_w > 0:
+        raise TableError(f"ID/W must be positive, not {id_w:g} A/um")
+    path = table_path(folder, "stack", process, temp)
+    counts, currents, ratios = _stacks(str(path), device)
+    if not counts[0] <= series <= counts[-1]:
+        raise TableError(f"a stack of {series:g} in series is outside the {counts[0]:g} to {counts[-1]:g} "
+                         f"of {path}")
+    if not currents[0] * (1 - SLACK) <= id_w <= currents[-1] * (1 + SLACK):
+        raise TableError(f"ID/W = {id_w:g} A/um is outside the {currents[0]:.4g} to {currents[-1]:.4g} A/um "
+                         f"that {path} holds for {device} stacks")
+    place = math.log(min(max(id_w, currents[0]), currents[-1]))
+    logs = [math.log(current) for current in currents]
+    by_series = [_linear(logs, line, place) for line in ratios]
+    return _linear(counts, by_series, series)

@@ -1,4 +1,4 @@
-"""Device and pseudo-resistor tables swept in ngspice, one run per device, process and temperature."""
+"""Device, stack and pseudo-resistor tables swept in ngspice, one run per table, process and temperature."""
 
 import argparse
 import math
@@ -39,6 +39,23 @@ PAIR_WIDTHS = (0.42, 1.0, 2.0)
 PAIR_L = 1.0
 PAIR_COLUMNS = ("device", "well", "w_um", "l_um", "r_ohm", "noise_a_rthz", "sim_noise_a_rthz")
 PAIR_VCM = 0.9
+
+# stacks of equal long units against one 5/20 unit; the currents are the unit's at gm/ID of about
+# 24, 16 and 10 /V at tt, 37 C
+STACK_SERIES = (1, 2, 3, 4, 6)
+STACK_L = 20.0
+STACK_VDS = 0.3
+STACK_CURRENTS = {
+    "nfet_01v8": (2.7e-9, 3.1e-7, 1.1e-6),
+    "pfet_01v8": (6e-11, 3.4e-8, 2.6e-7),
+    "pfet_01v8_lvt": (7.5e-11, 2e-8, 1.4e-7),
+}
+# lvt units at fs, 60 C pass the lowest current below VGS = 0, so the gate sweep starts past it
+STACK_VGS = (-0.3, 1.8)
+STACK_VGS_STEP = 0.005
+STACK_COLUMNS = ("device", "series", "id_w_a_um", "white_ratio", "flicker_ratio")
+# the solved gate voltage must give the unit's current this closely
+STACK_MATCH = 0.005
 
 BOLTZMANN = 1.380649e-23
 COMMAND = "make tables (python -m stagm.tables)"
@@ -203,6 +220,88 @@ def pair_heading(process, temp):
             "noise_a_rthz is sqrt(4kT/R); sim_noise_a_rthz is what .noise gives for the same pair at 1 Hz"]
 
 
+def stacks(devices=tuple(STACK_CURRENTS), series=STACK_SERIES, currents=None):
+    out = []
+    for device in devices:
+        targets = STACK_CURRENTS[device] if currents is None else currents
+        for count in series:
+            w = WIDTH * count
+            check_geometry(device, w, STACK_L)
+            ad, pd = junction(w)
+            out.append({"device": device, "series": count, "w": w, "ad": ad, "pd": pd,
+                        "sign": 1 if DEVICES[device]["polarity"] == "n" else -1,
+                        "currents": targets, "logs": [math.log(current) for current in targets]})
+    return out
+
+
+def stack_run(process, temp, folder, plan, kit_name="sky130A"):
+    """One ngspice run over the stacks of plan; figures by device, series and the index of the current."""
+    check_corner(None, process, temp)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / "stacks.sp"
+    netlist.render("stack_sweep.sp.j2", deck, process=process, temp=temp, lib=kit.spice_lib(kit_name),
+                   stacks=plan, l=STACK_L, vds=STACK_VDS, vgs=STACK_VGS, vgs_step=STACK_VGS_STEP)
+    text = spice.run(deck, folder, TableError)
+    if "stacks done" not in text:
+        raise TableError(f"the stack run in {folder} did not finish")
+    return _stack_figures(text, plan)
+
+
+def _stack_figures(text, plan):
+    """Gate voltage, current, white and flicker density at 1 Hz of every stack and current of plan."""
+    found = {}
+    for line in text.splitlines():
+        if not line.startswith("stack "):
+            continue
+        fields = line.split()
+        if len(fields) != 8:
+            raise TableError(f"unreadable stack line: {line!r}")
+        try:
+            key = (fields[1], int(fields[2]), int(fields[3]))
+        except ValueError:
+            raise TableError(f"unreadable stack line: {line!r}") from None
+        if key in found:
+            raise TableError(f"stack {key} printed twice")
+        found[key] = tuple(_number(field, line) for field in fields[4:])
+    out = {}
+    for stack in plan:
+        for point, target in enumerate(stack["currents"]):
+            key = (stack["device"], stack["series"], point)
+            if key not in found:
+                raise TableError(f"the stack run printed nothing for {stack['device']}, "
+                                 f"{stack['series']} in series, at {target:g} A")
+            vgs, current, white, flicker = found[key]
+            if abs(current / target - 1) > STACK_MATCH:
+                raise TableError(f"{stack['device']}, {stack['series']} in series: {current:.4g} A at the "
+                                 f"solved gate voltage where {target:.4g} A was wanted")
+            if min(white, flicker) <= 0:
+                raise TableError(f"{stack['device']}, {stack['series']} in series, at {target:g} A: white "
+                                 f"and flicker noise must be positive, not {white:g} and {flicker:g} V/rtHz")
+            out[key] = {"target": target, "vgs": stack["sign"] * vgs, "current": current, "white": white,
+                        "flicker": flicker}
+    return out
+
+
+def stack_rows(figures):
+    """Noise of every stack over that of the single unit at the same current, in the order of the run."""
+    rows = []
+    for (device, series, point), values in figures.items():
+        unit = figures[(device, 1, point)]
+        rows.append((device, series, values["target"] / WIDTH,
+                     values["white"] / unit["white"], values["flicker"] / unit["flicker"]))
+    return rows
+
+
+def stack_heading(process, temp):
+    return [f"stacks of long units at {process}, {temp} C, kit's combined models, gmin = 1e-15",
+            f"series units of L = {STACK_L:g} um and W = {WIDTH:g} um times series, drawn junctions, "
+            f"gates common, bulks on the bottom source, {STACK_VDS:g} V across the stack",
+            f"id_w_a_um is the stack's current over {WIDTH:g} um, set by its own gate voltage; the ratios are "
+            f"input-referred amplitudes over those of one {WIDTH:g}/{STACK_L:g} unit at that current, "
+            "white from the thermal generators and flicker at 1 Hz"]
+
+
 CHECK_FIGURES = ("drain_current_a", "gm_s", "ft_op_hz", "gm_difference_s", "ft_ac_hz",
                  "noise_1hz_v_rthz", "noise_100hz_v_rthz", "noise_1mhz_v_rthz")
 
@@ -225,6 +324,9 @@ def check_point(device, process, temp, l, vgs, vds, vsb, folder, w=WIDTH, step=0
     return figures(spice.run(deck, folder, TableError), CHECK_FIGURES)
 
 
+KINDS = ("device", "pairs", "stack")
+
+
 def _job(kind, name, process, temp, work, out, kit_name):
     started = time.monotonic()
     folder = Path(work) / name / f"{process}_{temp}c"
@@ -232,16 +334,21 @@ def _job(kind, name, process, temp, work, out, kit_name):
         rows = sweep(name, process, temp, folder, kit_name)
         write_table(table_path(out, name, process, temp), device_heading(name, process, temp),
                     AXES + COLUMNS, rows)
+    elif kind == "stack":
+        rows = stack_rows(stack_run(process, temp, folder, stacks(), kit_name))
+        write_table(table_path(out, name, process, temp), stack_heading(process, temp), STACK_COLUMNS, rows)
     else:
         rows = pseudo_resistor(process, temp, folder, kit_name)
         write_table(table_path(out, name, process, temp), pair_heading(process, temp), PAIR_COLUMNS, rows)
     return time.monotonic() - started
 
 
-def build(out, work, processes=PROCESSES, devices=tuple(DEVICES), jobs=None, kit_name="sky130A", log=print):
+def build(out, work, processes=PROCESSES, devices=tuple(DEVICES), jobs=None, kit_name="sky130A", log=print,
+          kinds=KINDS):
     kit.spice_lib(kit_name)
-    plan = [("device", device, process, temp) for device in devices for process in processes for temp in TEMPS]
-    plan += [("pairs", "pseudo_resistor", process, temp) for process in processes for temp in TEMPS]
+    names = {"device": devices, "pairs": ("pseudo_resistor",), "stack": ("stack",)}
+    plan = [(kind, name, process, temp) for kind in KINDS if kind in kinds
+            for name in names[kind] for process in processes for temp in TEMPS]
     started = time.monotonic()
     done = 0
     with ProcessPoolExecutor(max_workers=jobs or len(os.sched_getaffinity(0))) as pool:
@@ -262,10 +369,13 @@ def main(argv=None):
     parser.add_argument("--work", default="build/table-runs")
     parser.add_argument("--process", action="append", choices=PROCESSES,
                         help="only these process corners (default: all five)")
+    parser.add_argument("--kind", action="append", choices=KINDS,
+                        help="only these kinds of table (default: all three)")
     parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
     args = parser.parse_args(argv)
     try:
-        build(args.out, args.work, tuple(args.process or PROCESSES), jobs=args.jobs)
+        build(args.out, args.work, tuple(args.process or PROCESSES), jobs=args.jobs,
+              kinds=tuple(args.kind or KINDS))
     except (TableError, kit.KitError) as error:
         print(f"stagm.tables: {error}", file=sys.stderr)
         return 1

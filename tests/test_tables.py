@@ -2,7 +2,8 @@ import math
 
 import pytest
 
-from stagm import kit, lookup, rfb, tables
+from stagm import kit, lookup, rfb, spice, tables
+from stagm.cells import junction
 from stagm.tables import TableError
 
 BOLTZMANN = 1.380649e-23
@@ -158,3 +159,68 @@ def test_pseudo_resistor_table_holds_the_design_review_figures():
     assert lvt["r_ohm"] < 1e9
     # the lvt pair conducts through its channel, whose thermal noise the models do give
     assert lvt["sim_noise_a_rthz"] == pytest.approx(lvt["noise_a_rthz"], rel=0.5)
+
+
+def stack_text(skip=None, current=3.1e-7):
+    lines = []
+    for stack in tables.stacks(devices=("nfet_01v8",), series=(1, 2), currents=(3.1e-7,)):
+        if skip != stack["series"]:
+            lines.append(f"stack nfet_01v8 {stack['series']} 0 0.615 {current} 8.4E-08 1.6E-06")
+    return "\n".join(lines) + "\n"
+
+
+@pytest.mark.parametrize("text, words", [
+    (stack_text(skip=2), "printed nothing for nfet_01v8, 2 in series"),
+    (stack_text(current=3.2e-7), "3.2e-07 A at the solved gate voltage"),
+    (stack_text() + "stack nfet_01v8 2 0 0.615\n", "unreadable"),
+    (stack_text() + "stack nfet_01v8 2 0 0.615 3.1E-07 8.4E-08 1.6E-06\n", "twice"),
+])
+def test_stack_output_that_is_short_or_garbled_fails(text, words):
+    plan = tables.stacks(devices=("nfet_01v8",), series=(1, 2), currents=(3.1e-7,))
+    with pytest.raises(TableError, match=words):
+        tables._stack_figures(text, plan)
+
+
+# three 15/20 units in series, the stack of one 5/20 unit, read through 1 GOhm as in the check deck
+STACK_CHECK = """* nfet_01v8 stack of three units at tt, 37 C, to check the stack table
+.lib {lib} tt
+.option gmin=1e-15
+.temp 37
+
+vg g 0 dc {vgs} ac 1
+vd d 0 dc 0.3
+hout out 0 vd 1e9
+x1 a g 0 0 sky130_fd_pr__nfet_01v8 w=15 l=20 ad={ad} as={ad} pd={pd} ps={pd}
+x2 b g a 0 sky130_fd_pr__nfet_01v8 w=15 l=20 ad={ad} as={ad} pd={pd} ps={pd}
+x3 d g b 0 sky130_fd_pr__nfet_01v8 w=15 l=20 ad={ad} as={ad} pd={pd} ps={pd}
+
+.control
+set noaskquit
+set num_threads=1
+op
+let current = abs(i(vd))
+echo "drain_current_a = $&current"
+noise v(out) vg lin 3 10k 30k
+setplot previous
+let low = inoise_spectrum[0]
+let high = inoise_spectrum[2]
+echo "noise_10khz_v_rthz = $&low"
+echo "noise_30khz_v_rthz = $&high"
+quit 0
+.endc
+.end
+"""
+
+
+def test_stack_ratio_agrees_with_a_separate_run(tmp_path):
+    ad, pd = junction(15)
+    deck = tmp_path / "stack.sp"
+    deck.write_text(STACK_CHECK.format(lib=kit.spice_lib(), vgs=0.7, ad=ad, pd=pd))
+    check = tables.figures(spice.run(deck, tmp_path, TableError),
+                           ("drain_current_a", "noise_10khz_v_rthz", "noise_30khz_v_rthz"))
+    id_w = check["drain_current_a"] / tables.WIDTH
+    # the floor is white from 10 kHz on at this current, and the unit's white density comes from its own table
+    assert check["noise_10khz_v_rthz"] == pytest.approx(check["noise_30khz_v_rthz"], rel=0.03)
+    unit = lookup.load("nfet_01v8", "tt", 37).point(tables.STACK_L, tables.STACK_VDS, 0, id_w=id_w)
+    ratio = check["noise_10khz_v_rthz"] / math.sqrt(unit["white_v2um_hz"] / tables.WIDTH)
+    assert ratio == pytest.approx(lookup.stack_white("nfet_01v8", 3, id_w, "tt", 37), rel=0.05)

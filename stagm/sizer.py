@@ -1,0 +1,923 @@
+"""Sizer of the amplifier: device sizes, capacitor unit counts and predictions from the tables and the locked limits."""
+
+import argparse
+import math
+import sys
+import tomllib
+from dataclasses import dataclass, replace
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import brentq
+
+from . import kit, lookup
+from .cells import junction
+from .tables import BOLTZMANN, TableError, check_corner
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "ina.limits.toml"
+COMMAND = "make size (python -m stagm.sizer)"
+
+CHARGE = 1.602176634e-19
+N, P, LVT = "nfet_01v8", "pfet_01v8", "pfet_01v8_lvt"
+
+# currents of the architecture's budget, A
+IREF = 25e-9
+ITAIL = 300e-9
+IQ = 100e-9
+IREPLICA = 25e-9
+
+# bias units carry IREF each; tails and mirrors are whole multiples of them
+TAIL_UNITS = 12
+FIXED_UNITS = 9
+STEER_UNITS = 3
+CMFB_DIODE_UNITS = 2
+CMFB_TAIL_UNITS = 4
+
+FINGER = 5.0
+LONG = 20.0
+
+# noise budget of the architecture, uVrms from 1 Hz to 350 Hz
+BAND = (1.0, 350.0)
+BUDGET = {"gm_in": 2.0, "gm_fb": 2.0, "rfb": 1.0}
+
+LOAD = 5e-12
+MIM_UNIT = 10.0
+GAIN_SPARE_DB = 0.3
+BW_FACTOR = 2.0
+PM_MIN_DEG = 60.0
+FC_LOW_MAX = 1.0
+
+# pair offset and spare of the tail budget of the second review, case 2
+PAIR_OFFSET = 0.5e-3
+TAIL_CMRR_SPARE_DB = 6.0
+
+# the drawn pseudo-resistor and switch: one finger of this width, wells on the output end
+RFB_W = 0.42
+RFB_L = 1.0
+RFB_WELL = "output"
+SWITCH_L = 0.15
+
+
+class SizingError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    temp: int
+    vdd: float
+
+    @property
+    def thermal(self):
+        return BOLTZMANN * (self.temp + 273.15) / CHARGE
+
+
+@dataclass(frozen=True)
+class Device:
+    model: str
+    w: float
+    l: float
+    fingers: int = 1
+    series: int = 1
+    role: str = ""
+
+    @property
+    def width(self):
+        """Width of the single device that one L of the stack stands for."""
+        return self.w * self.fingers / self.series
+
+    @property
+    def area(self):
+        return self.w * self.fingers * self.l * self.series
+
+
+def read_limits(path=LIMITS):
+    path = Path(path)
+    if not path.is_file():
+        raise SizingError(f"no limits file at {path}")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise SizingError(f"{path} is not valid TOML: {error}") from None
+    corners = []
+    for entry in data.get("corner", []):
+        try:
+            corners.append(Corner(entry["name"], entry["process"], int(entry["temp"]), float(entry["vdd"])))
+        except (KeyError, TypeError, ValueError):
+            raise SizingError(f"{path}: corner {entry!r} lacks a name, process, temp or vdd") from None
+    if not corners:
+        raise SizingError(f"{path} lists no corners")
+    rows = {row["name"]: row for row in data.get("spec", []) if "name" in row}
+    for name in ("gain_db", "noise_uvrms", "idd_ua", "bw_hz"):
+        if name not in rows:
+            raise SizingError(f"{path} has no {name} row")
+    typical = [corner for corner in corners if corner.name == "tt_37c_1v80"]
+    if not typical:
+        raise SizingError(f"{path} has no typical corner tt_37c_1v80")
+    return corners, rows
+
+
+class Models:
+    """Table reads for one corner's process and temperature."""
+
+    def __init__(self, corner, folder):
+        self.corner = corner
+        self.folder = Path(folder)
+        for model in (N, P, LVT):
+            try:
+                check_corner(model, corner.process, corner.temp)
+                lookup.load(model, corner.process, corner.temp, self.folder)
+            except TableError as error:
+                raise SizingError(f"corner {corner.name}: {error}") from None
+
+    def _table(self, model):
+        return lookup.load(model, self.corner.process, self.corner.temp, self.folder)
+
+    # a bias past the table's VDS or VSB axis is read at its edge: above 0.9 V a device is deep in
+    # saturation, and below 0.05 V the headroom check refuses it anyway
+    @staticmethod
+    def _bias(vds, vsb):
+        return min(max(vds, 0.05), 0.9), min(max(vsb, 0.0), 0.9)
+
+    def vgs(self, device, current, vds, vsb=0.0):
+        vds, vsb = self._bias(vds, vsb)
+        try:
+            return self._table(device.model).at("vgs_v", device.l, vds, vsb, id_w=current / device.width)
+        except TableError as error:
+            raise SizingError(f"corner {self.corner.name}: {device.role or device.model} cannot carry "
+                              f"{current * 1e9:.1f} nA: {error}") from None
+
+    def current(self, device, vgs, vds, vsb=0.0):
+        vds, vsb = self._bias(vds, vsb)
+        vgs = min(max(vgs, 0.0), 1.8)
+        return self._table(device.model).at("id_w_a_um", device.l, vds, vsb, vgs=vgs) * device.width
+
+    def small(self, device, vgs, vds, vsb=0.0):
+        """Current, gm, gds, gate capacitance and gate-referred noise terms of a device or stack."""
+        vds, vsb = self._bias(vds, vsb)
+        values = self._table(device.model).point(device.l, vds, vsb, vgs=min(max(vgs, 0.0), 1.8))
+        current = values["id_w_a_um"] * device.width
+        gm = values["gm_id_1_v"] * current
+        stack = device.series
+        white = values["white_v2um_hz"] / device.width
+        if stack > 1:
+            if device.l != LONG:
+                raise SizingError(f"{device.role or device.model}: the stack table holds units of L = {LONG:g} um, "
+                                  f"not {device.l:g} um")
+            try:
+                white *= lookup.stack_white(device.model, stack, values["id_w_a_um"], self.corner.process,
+                                            self.corner.temp, self.folder) ** 2
+            except TableError as error:
+                raise SizingError(f"corner {self.corner.name}: {error}") from None
+        # a stack of n units is one unit's W/L with n squared its gate area
+        return {"id": current, "gm": gm, "gds": gm / values["gm_gds"] / stack,
+                "cgg": values["cgg_w_f_um"] * device.width * stack ** 2,
+                "flicker": values["flicker_1hz_v2um_hz"] / device.width / stack ** 2,
+                "white": white, "slope": values["flicker_slope"]}
+
+
+def gate_noise(terms, frequency):
+    """Gate-referred noise density squared (V2/Hz) of one device at one frequency."""
+    return terms["flicker"] / frequency ** terms["slope"] + terms["white"]
+
+
+def _solve(function, low, high, what):
+    try:
+        return brentq(function, low, high, xtol=1e-12, rtol=1e-9)
+    except ValueError:
+        raise SizingError(f"no solution for {what} between {low:g} and {high:g}") from None
+
+
+@dataclass(frozen=True)
+class Design:
+    """Every device of the amplifier, by the names of the netlist."""
+
+    devices: dict
+
+    def device(self, name):
+        return self.devices[name]
+
+
+def _unit_devices(input_p, input_n, out_p_fingers, out_n_length, out_n_series):
+    """The full device list for given input and output devices; bias units and ratios are fixed."""
+    unit_n = Device(N, FINGER, 4.0, role="nmos bias unit")
+    unit_p = Device(P, FINGER, 2.0, role="pmos bias unit")
+    devices = {
+        "mnb": replace(unit_n, role="reference diode"),
+        "mnb2": replace(unit_n, role="pmos bias mirror"),
+        "mpb": replace(unit_p, role="pmos bias diode"),
+        "mptc": replace(unit_p, fingers=CMFB_TAIL_UNITS, role="cmfb tail"),
+        "mncd": replace(unit_n, fingers=CMFB_DIODE_UNITS, role="cmfb diode"),
+        "mpc1": Device(LVT, FINGER, 4.0, 2, role="cmfb pair, sense side"),
+        "mpc2": Device(LVT, FINGER, 4.0, 2, role="cmfb pair, reference side"),
+        "mnrs": replace(unit_n, role="pmos replica sink"),
+        "mprs": replace(unit_p, role="nmos replica source"),
+    }
+    for side, stage in ((1, "input"), (2, "feedback")):
+        devices[f"mpt{side}"] = replace(unit_p, fingers=TAIL_UNITS, role=f"{stage} pmos tail")
+        devices[f"mnt{side}"] = replace(unit_n, fingers=FIXED_UNITS, role=f"{stage} nmos tail, fixed part")
+        devices[f"mnc{side}"] = replace(unit_n, fingers=STEER_UNITS, role=f"{stage} nmos tail, cmfb part")
+    for name, stage in (("1", "input"), ("2", "input"), ("3", "feedback"), ("4", "feedback")):
+        devices[f"mp{name}"] = replace(input_p, role=f"{stage} pair pmos")
+        devices[f"mn{name}"] = replace(input_n, role=f"{stage} pair nmos")
+    ratio_p = int(round(IQ / IREPLICA))
+    out_p = Device(P, FINGER, 1.0, out_p_fingers, role="output pmos")
+    out_n = Device(N, FINGER, out_n_length, 1, out_n_series, role="output nmos")
+    float_units = int(round(ITAIL / 2 / IREPLICA))
+    for name, role in (("13", "output"), ("14", "output")):
+        devices[f"mp{name}"] = replace(out_p, role=f"{role} pmos")
+        devices[f"mn{name}"] = replace(out_n, role=f"{role} nmos")
+    for name in ("11", "12"):
+        devices[f"mp{name}"] = Device(LVT, FINGER, 2.0, float_units, role="class-AB floating pmos")
+        devices[f"mn{name}"] = Device(N, FINGER, 2.0, float_units, role="class-AB floating nmos")
+    devices["mpr1"] = replace(out_p, fingers=out_p_fingers // ratio_p, role="replica of the output pmos")
+    devices["mpr2"] = Device(LVT, FINGER, 2.0, 1, role="replica of the floating pmos")
+    devices["mnr1"] = replace(out_n, series=out_n_series * ratio_p, role="replica of the output nmos")
+    devices["mnr2"] = Device(N, FINGER, 2.0, 1, role="replica of the floating nmos")
+    pair = Device(P, RFB_W, RFB_L, role="pseudo-resistor")
+    for name in ("mrp1", "mrp2", "mrn1", "mrn2"):
+        devices[name] = replace(pair, role="feedback pseudo-resistor")
+    for name in ("mcp1", "mcp2", "mcn1", "mcn2"):
+        devices[name] = replace(pair, role="cmfb sense pseudo-resistor")
+    for name in ("msp", "msn", "mop", "mon"):
+        devices[name] = Device(P, RFB_W, SWITCH_L, role="reset switch")
+    devices["mpi"] = Device(P, RFB_W, SWITCH_L, role="reset inverter")
+    devices["mni"] = Device(N, RFB_W, SWITCH_L, role="reset inverter")
+    return devices
+
+
+def _bias_point(models, design, vdd):
+    """Reference diode and pmos bias diode."""
+    mnb, mnb2, mpb = design.device("mnb"), design.device("mnb2"), design.device("mpb")
+    vb = 0.45
+    for _ in range(3):
+        vb = models.vgs(mnb, IREF, vb)
+    vsg = 0.7
+    for _ in range(4):
+        current = models.current(mnb2, vb, vdd - vsg)
+        vsg = models.vgs(mpb, current, vsg)
+    return vb, vsg
+
+
+def _replicas(models, design, vdd, vb, vsg_b):
+    """Floating-gate voltages of the class-AB control, from the two replica stacks."""
+    outer = inner = 0.0
+    abp = vdd - 1.4
+    for _ in range(4):
+        current = models.current(design.device("mnrs"), vb, abp)
+        outer = models.vgs(design.device("mpr1"), current, 0.7)
+        outer = models.vgs(design.device("mpr1"), current, outer)
+        inner = models.vgs(design.device("mpr2"), current, 0.6)
+        inner = models.vgs(design.device("mpr2"), current, inner)
+        abp = vdd - outer - inner
+    rp = vdd - outer
+    abn = 1.2
+    for _ in range(4):
+        current = models.current(design.device("mprs"), vsg_b, vdd - abn)
+        outer = models.vgs(design.device("mnr1"), current, 0.6)
+        outer = models.vgs(design.device("mnr1"), current, outer)
+        inner = models.vgs(design.device("mnr2"), current, 0.6, outer)
+        inner = models.vgs(design.device("mnr2"), current, inner, outer)
+        abn = outer + inner
+    return {"abp": abp, "rp": rp, "abn": abn, "rn": outer}
+
+
+def _p_side(models, design, tail, pair, gate, vdd, vsg_b, a):
+    """Tail current, source node and VSG of one pmos pair, with body effect from its well on vdd."""
+    source = gate + 0.5
+    for _ in range(5):
+        current = models.current(design.device(tail), vsg_b, vdd - source)
+        vsg = models.vgs(design.device(pair), current / 2, source - a, vdd - source)
+        source = gate + vsg
+    return current, source
+
+
+def _n_side(models, design, fixed, steer, pair, gate, vb, vcmc, b):
+    source = gate - 0.5
+    current = 0.0
+    for _ in range(4):
+        low = max(source, 0.0)
+        current = (models.current(design.device(fixed), vb, low)
+                   + models.current(design.device(steer), vcmc, low))
+        vgs = models.vgs(design.device(pair), current / 2, b - low, low)
+        source = gate - vgs
+    return current, source
+
+
+SETTLE_STEPS = 12
+SETTLED = 1e-5
+
+
+def operate(models, design, corner):
+    """Node voltages and every device's bias at one corner, from the tables."""
+    vdd = corner.vdd
+    vcm = vdd / 2
+    vb, vsg_b = _bias_point(models, design, vdd)
+    nodes = {"ibias": vb, "vbp": vdd - vsg_b, "vcm": vcm, "vdd": vdd}
+    nodes.update(_replicas(models, design, vdd, vb, vsg_b))
+    out = vcm
+    a, b = vdd - 0.8, 0.55
+    vcmc = vb
+    previous = None
+    for step in range(SETTLE_STEPS):
+        first = step == 0
+        in_p, spi = _p_side(models, design, "mpt1", "mp1", vcm, vdd, vsg_b, a)
+        fb_p, spf = _p_side(models, design, "mpt2", "mp3", out, vdd, vsg_b, a)
+        pushed = in_p + fb_p
+
+        def balance(control):
+            sunk = (_n_side(models, design, "mnt1", "mnc1", "mn1", vcm, vb, control, b)[0]
+                    + _n_side(models, design, "mnt2", "mnc2", "mn3", out, vb, control, b)[0])
+            return sunk - pushed
+
+        # bracket the control voltage, from the last solution once there is one
+        low = max(vb - 0.3, 0.05) if first else max(vcmc - 0.02, 0.05)
+        while balance(low) > 0:
+            if low <= 0.05:
+                raise SizingError(f"corner {corner.name}: the fixed nmos tails sink more than the pmos tails "
+                                  "push, so the cmfb cannot balance them")
+            low = max(low - 0.1, 0.05)
+        for _ in range(40):
+            high = low + (0.05 if first else 0.02)
+            if balance(high) > 0:
+                break
+            low = high
+        else:
+            raise SizingError(f"corner {corner.name}: the cmfb part of the nmos tails cannot sink what the "
+                              "pmos tails push")
+        vcmc = _solve(balance, low, high, f"the cmfb control voltage at {corner.name}")
+        in_n, sni = _n_side(models, design, "mnt1", "mnc1", "mn1", vcm, vb, vcmc, b)
+        fb_n, snf = _n_side(models, design, "mnt2", "mnc2", "mn3", out, vb, vcmc, b)
+
+        diode = models.current(design.device("mncd"), vcmc, vcmc)
+        spc = vcm + 0.5
+        for _ in range(4):
+            tail = models.current(design.device("mptc"), vsg_b, vdd - spc)
+            if diode >= tail:
+                raise SizingError(f"corner {corner.name}: the cmfb needs {diode * 1e9:.0f} nA on its sense side "
+                                  f"but its tail gives {tail * 1e9:.0f} nA")
+            vsg_ref = models.vgs(design.device("mpc2"), tail - diode, spc, vdd - spc)
+            spc = vcm + vsg_ref
+        vsg_sense = models.vgs(design.device("mpc1"), diode, spc - vcmc, vdd - spc)
+        out = spc - vsg_sense
+
+        half = pushed / 2
+        abp, abn = nodes["abp"], nodes["abn"]
+
+        def floating(quiescent):
+            vsg13 = models.vgs(design.device("mp13"), quiescent, vdd - out)
+            vgs13 = models.vgs(design.device("mn13"), quiescent, out)
+            node_a, node_b = vdd - vsg13, vgs13
+            across = node_a - node_b
+            return (models.current(design.device("mp11"), node_a - abp, across)
+                    + models.current(design.device("mn11"), abn - node_b, across, node_b) - half)
+
+        quiescent = _solve(floating, 2e-10, 2e-6, f"the output quiescent current at {corner.name}")
+        a = vdd - models.vgs(design.device("mp13"), quiescent, vdd - out)
+        b = models.vgs(design.device("mn13"), quiescent, out)
+        state = (out, a, b, spi, spf, sni, snf)
+        if previous is not None and max(abs(x - y) for x, y in zip(state, previous)) < SETTLED:
+            break
+        previous = state
+    else:
+        raise SizingError(f"corner {corner.name}: the operating point did not settle in {SETTLE_STEPS} steps")
+
+    nodes.update({"spi": spi, "spf": spf, "sni": sni, "snf": snf, "a": a, "b": b, "out": out,
+                  "cmc": vcmc, "spc": spc})
+    # source-referred magnitudes: vgs, vds, vsb
+    bias = {
+        "mnb": (vb, vb, 0), "mnb2": (vb, nodes["vbp"], 0), "mpb": (vsg_b, vsg_b, 0),
+        "mpt1": (vsg_b, vdd - spi, 0), "mpt2": (vsg_b, vdd - spf, 0),
+        "mp1": (spi - vcm, spi - a, vdd - spi), "mp2": (spi - vcm, spi - a, vdd - spi),
+        "mp3": (spf - out, spf - a, vdd - spf), "mp4": (spf - out, spf - a, vdd - spf),
+        "mn1": (vcm - sni, b - sni, sni), "mn2": (vcm - sni, b - sni, sni),
+        "mn3": (out - snf, b - snf, snf), "mn4": (out - snf, b - snf, snf),
+        "mnt1": (vb, sni, 0), "mnc1": (vcmc, sni, 0), "mnt2": (vb, snf, 0), "mnc2": (vcmc, snf, 0),
+        "mp11": (a - abp, a - b, 0), "mp12": (a - abp, a - b, 0),
+        "mn11": (abn - b, a - b, b), "mn12": (abn - b, a - b, b),
+        "mpr1": (vdd - nodes["rp"], vdd - nodes["rp"], 0), "mpr2": (nodes["rp"] - abp, nodes["rp"] - abp, 0),
+        "mnrs": (vb, abp, 0), "mnr1": (nodes["rn"], nodes["rn"], 0),
+        "mnr2": (abn - nodes["rn"], abn - nodes["rn"], nodes["rn"]), "mprs": (vsg_b, vdd - abn, 0),
+        "mp13": (vdd - a, vdd - out, 0), "mp14": (vdd - a, vdd - out, 0),
+        "mn13": (b, out, 0), "mn14": (b, out, 0),
+        "mptc": (vsg_b, vdd - spc, 0), "mpc1": (spc - out, spc - vcmc, vdd - spc),
+        "mpc2": (spc - vcm, spc, vdd - spc), "mncd": (vcmc, vcmc, 0),
+    }
+    devices = {}
+    for name, (vgs, vds, vsb) in bias.items():
+        terms = models.small(design.device(name), vgs, vds, vsb)
+        devices[name] = dict(terms, vgs=vgs, vds=vds, vsb=vsb)
+    return {"nodes": nodes, "devices": devices, "quiescent": quiescent}
+
+
+# the five conditions of the stack, each with the devices whose VDS it is
+CONDITIONS = (
+    ("pmos tail", ("mpt1", "mpt2")),
+    ("input pmos", ("mp1", "mp3")),
+    ("floating pair", ("mp11",)),
+    ("input nmos", ("mn1", "mn3")),
+    ("nmos tail", ("mnt1", "mnt2")),
+)
+
+# devices outside the five conditions that must also keep 3 kT/q, diodes excepted
+OTHERS = ("mnb2", "mnrs", "mprs", "mp13", "mn13", "mptc", "mpc1", "mpc2")
+
+
+def margins(point, corner):
+    """VDS beyond 3 kT/q of each condition and of each other device, in volts."""
+    floor = 3 * corner.thermal
+    devices = point["devices"]
+    found = {}
+    for name, members in CONDITIONS:
+        found[name] = min(devices[member]["vds"] for member in members) - floor
+    for name in OTHERS:
+        found[name] = devices[name]["vds"] - floor
+    return found
+
+
+def check_headroom(table):
+    """Refuse a sizing with a negative margin; table maps corner name to its margins."""
+    worst = None
+    for corner, values in table.items():
+        for name, margin in values.items():
+            if worst is None or margin < worst[2]:
+                worst = (corner, name, margin)
+    if worst is None:
+        raise SizingError("no headroom margins to check")
+    corner, name, margin = worst
+    if margin < 0:
+        raise SizingError(f"headroom: {name} misses 3 kT/q at {corner} by {-margin * 1000:.1f} mV")
+    return worst
+
+
+def mim_unit():
+    """Capacitance of one unit cap_mim_m3_1, from the kit's nominal area and edge parameters."""
+    path = kit.kit_root() / "libs.tech" / "combined" / "continuous" / "parameters_cap_nom.spice"
+    if not path.is_file():
+        raise SizingError(f"the kit's capacitor parameters are missing: {path}")
+    values = {}
+    for line in path.read_text().splitlines():
+        words = line.replace("=", " = ").split()
+        if len(words) >= 4 and words[0] == ".param" and words[1] in ("sw_cap_mim_ca", "sw_cap_mim_dw"):
+            text = words[3].strip("{}").split("+")[0]
+            try:
+                values[words[1]] = float(text)
+            except ValueError:
+                raise SizingError(f"{path}: cannot read {words[1]} from {line!r}") from None
+    if set(values) != {"sw_cap_mim_ca", "sw_cap_mim_dw"}:
+        raise SizingError(f"{path} does not give sw_cap_mim_ca and sw_cap_mim_dw")
+    side = MIM_UNIT + values["sw_cap_mim_dw"] * 1e6
+    return values["sw_cap_mim_ca"] * side * side
+
+
+def rfb_conductance(corner, folder):
+    """Conductance on one feedback node: the pair and the junction of the reset switch beside it.
+
+    The switch's diffusion on the feedback node is the pair's, in the same well, so it counts as a
+    second pair; that is an upper bound, because its channel is off.
+    """
+    try:
+        pair = lookup.pseudo_resistor(P, RFB_WELL, RFB_W, corner.process, corner.temp, folder)
+    except TableError as error:
+        raise SizingError(f"corner {corner.name}: {error}") from None
+    return 2 / pair["r_ohm"]
+
+
+FREQUENCIES = np.logspace(math.log10(BAND[0]), math.log10(BAND[1]), 301)
+
+
+def _integrate(psd):
+    return math.sqrt(np.trapezoid(psd, FREQUENCIES))
+
+
+def noise_terms(point, conductance, ct, corner, quarter=None):
+    """Input-referred noise densities squared over the band: input pair, feedback pair, Rfb."""
+    devices = point["devices"]
+    gm_in = devices["mp1"]["gm"] + devices["mn1"]["gm"]
+    kt4 = 4 * BOLTZMANN * (corner.temp + 273.15)
+    p_in = quarter if quarter is not None else devices["mp1"]
+
+    def pair(p, n):
+        return 2 * (p["gm"] ** 2 * gate_noise(p, FREQUENCIES) + n["gm"] ** 2 * gate_noise(n, FREQUENCIES)) / gm_in ** 2
+
+    return {"gm_in": pair(p_in, devices["mn1"]), "gm_fb": pair(devices["mp3"], devices["mn3"]),
+            "rfb": 2 * kt4 * conductance / (2 * math.pi * FREQUENCIES * ct) ** 2}
+
+
+def flicker_corner(point):
+    """Frequency at which the input pair's flicker noise equals its white noise."""
+    devices = point["devices"]
+    p, n = devices["mp1"], devices["mn1"]
+
+    def excess(log_f):
+        f = 10 ** log_f
+        flicker = p["gm"] ** 2 * p["flicker"] / f ** p["slope"] + n["gm"] ** 2 * n["flicker"] / f ** n["slope"]
+        return flicker - (p["gm"] ** 2 * p["white"] + n["gm"] ** 2 * n["white"])
+
+    return 10 ** _solve(excess, -3, 6, "the flicker corner")
+
+
+def response(point, caps, unit):
+    """Loop and closed-loop figures of one corner from a two-pole model with the Miller zero."""
+    devices = point["devices"]
+    cfb, cd, cc = caps["cfbp"] * unit, (caps["cdp"] + caps["cdn"]) * unit, caps["ccp"] * unit
+    gm_in = devices["mp1"]["gm"] + devices["mn1"]["gm"]
+    gm_fb = devices["mp3"]["gm"] + devices["mn3"]["gm"]
+    g1 = sum(devices[name]["gds"] for name in ("mp1", "mp4", "mn1", "mn4"))
+    gm_out = devices["mp13"]["gm"] + devices["mn13"]["gm"]
+    g_out = devices["mp13"]["gds"] + devices["mn13"]["gds"]
+    cp = devices["mp3"]["cgg"] + devices["mn3"]["cgg"]
+    ct = cfb + 2 * cd + cp
+    beta = cfb / ct
+    c_node = devices["mp13"]["cgg"] + devices["mn13"]["cgg"]
+    c_load = LOAD + caps["cmp"] * unit + cfb * (ct - cfb) / ct
+    second = gm_out / g_out
+    dominant = g1 / (2 * math.pi * cc * (1 + second))
+    pole = gm_out * cc / (2 * math.pi * (c_node * c_load + cc * (c_node + c_load)))
+    zero = gm_out / (2 * math.pi * cc)
+
+    def loop(f):
+        s = 1j * f
+        return beta * gm_fb / g1 * second * (1 - s / zero) / ((1 + s / dominant) * (1 + s / pole))
+
+    def closed(f):
+        t = loop(f)
+        return gm_in / gm_fb / beta * t / (1 + t)
+
+    grid = np.logspace(-1, 7, 1601)
+    magnitude = np.abs(closed(grid))
+    reference = abs(closed(20.0))
+    above = np.nonzero((grid > 20) & (magnitude < reference / math.sqrt(2)))[0]
+    if not len(above):
+        raise SizingError("the closed loop has no upper -3 dB frequency below 10 MHz")
+    bandwidth = float(grid[above[0]])
+    loop_magnitude = np.abs(loop(grid))
+    crossing = np.nonzero(loop_magnitude < 1)[0]
+    if not len(crossing):
+        raise SizingError("the loop gain does not cross unity below 10 MHz")
+    unity = float(grid[crossing[0]])
+    margin = 180 + math.degrees(np.angle(loop(unity)))
+    return {"gm_in": gm_in, "gm_fb": gm_fb, "cp": cp, "ct": ct, "beta": beta,
+            "open_loop_db": 20 * math.log10(abs(loop(20.0)) / beta * gm_in / gm_fb),
+            "loop_db": 20 * math.log10(abs(loop(20.0))), "gain_db": 20 * math.log10(reference),
+            "bw_hz": bandwidth, "unity_hz": unity, "pm_deg": margin, "pole_hz": pole, "zero_hz": zero,
+            "dominant_hz": dominant}
+
+
+def tail_cmrr_db(point):
+    """CMRR left by the tails' output conductance acting on the pair offset of the second review, case 2."""
+    devices = point["devices"]
+    gm_p, gm_n = devices["mp1"]["gm"], devices["mn1"]["gm"]
+    pmos = devices["mpt1"]["gds"] / devices["mpt1"]["id"]
+    nmos = (devices["mnt1"]["gds"] + devices["mnc1"]["gds"]) / (devices["mnt1"]["id"] + devices["mnc1"]["id"])
+    error = PAIR_OFFSET * (pmos * gm_p + nmos * gm_n) / (gm_p + gm_n)
+    return -20 * math.log10(error)
+
+
+def supply_current(point):
+    devices = point["devices"]
+    return IREF + sum(devices[name]["id"] for name in ("mnb2", "mpt1", "mpt2", "mnrs", "mprs", "mptc")) \
+        + 2 * point["quiescent"]
+
+
+def nef(noise_uvrms, current, corner):
+    thermal = corner.thermal
+    kt4 = 4 * BOLTZMANN * (corner.temp + 273.15)
+    return noise_uvrms * 1e-6 * math.sqrt(2 * current / (math.pi * thermal * kt4 * (BAND[1] - BAND[0])))
+
+
+# candidate input and output devices of the headroom search: (fingers, series) at L = 20 um for the
+# pairs, fingers of 5/1 um for the output pmos, (L, series) of one 5 um finger for the output nmos
+PAIR_P = ((3, 1), (4, 1), (5, 1), (6, 1), (7, 1), (8, 1), (10, 1), (12, 1))
+PAIR_N = ((1, 4), (1, 3), (1, 2), (2, 3), (1, 1), (3, 2), (2, 1))
+OUTPUT_P = (4, 8)
+OUTPUT_N = ((8.0, 1), (10.0, 1), (20.0, 1))
+MAX_SCALE = 4
+# the longest stack that the stack table holds
+MAX_SERIES = 6
+
+# margin beyond 3 kT/q that the search keeps for the model and table errors, V
+HEADROOM_SPARE = 0.025
+
+
+def _pair_vsg(models, device, vdd):
+    """VSG (or VGS) of a pair device at half its tail current, with its source above its bulk."""
+    vcm = vdd / 2
+    value = 0.5
+    for _ in range(4):
+        value = models.vgs(device, ITAIL / 2, 0.15, max(vcm - value, 0) if device.model == N
+                           else max(vdd - vcm - value, 0))
+    return value
+
+
+def _pair(model, fingers, series, scale=1):
+    return Device(model, FINGER, LONG, fingers * scale, series * scale)
+
+
+def _pair_terms(models, device, vdd):
+    vsg = _pair_vsg(models, device, vdd)
+    vsb = max(vdd / 2 - vsg, 0)
+    return models.small(device, vsg, 0.15, vsb)
+
+
+def _pair_noise(p, n):
+    """Integrated noise of one current-reused transconductor, uVrms."""
+    psd = 2 * (p["gm"] ** 2 * gate_noise(p, FREQUENCIES) + n["gm"] ** 2 * gate_noise(n, FREQUENCIES)) \
+        / (p["gm"] + n["gm"]) ** 2
+    return _integrate(psd) * 1e6
+
+
+def choose_devices(models_by_corner, corners):
+    """Input and output devices: within the headroom spare, the least pair area that meets the noise budget."""
+    def each(device, value):
+        return [value(models_by_corner[corner.name], device, corner) for corner in corners]
+
+    vsg1 = {key: each(_pair(LVT, *key), lambda m, d, c: _pair_vsg(m, d, c.vdd)) for key in PAIR_P}
+    vgs1 = {key: each(_pair(N, *key), lambda m, d, c: _pair_vsg(m, d, c.vdd)) for key in PAIR_N}
+    vsg13 = {key: each(Device(P, FINGER, 1.0, key), lambda m, d, c: m.vgs(d, IQ, c.vdd / 2)) for key in OUTPUT_P}
+    vgs13 = {key: each(Device(N, FINGER, key[0], 1, key[1]), lambda m, d, c: m.vgs(d, IQ, c.vdd / 2))
+             for key in OUTPUT_N}
+    scales = range(1, MAX_SCALE + 1)
+    terms_p = {(key, scale): each(_pair(LVT, *key, scale), lambda m, d, c: _pair_terms(m, d, c.vdd))
+               for key in PAIR_P for scale in scales if key[1] * scale <= MAX_SERIES}
+    terms_n = {(key, scale): each(_pair(N, *key, scale), lambda m, d, c: _pair_terms(m, d, c.vdd))
+               for key in PAIR_N for scale in scales if key[1] * scale <= MAX_SERIES}
+
+    def window(pair_p, pair_n, out_p, out_n):
+        worst = math.inf
+        for index, corner in enumerate(corners):
+            vdd, vcm = corner.vdd, corner.vdd / 2
+            s1, g1 = vsg1[pair_p][index], vgs1[pair_n][index]
+            s13, g13 = vsg13[out_p][index], vgs13[out_n][index]
+            conditions = (vdd - vcm - s1, s1 + s13 - vcm, vdd - s13 - g13, g13 + g1 - vcm, vcm - g1)
+            worst = min(worst, min(conditions) - 3 * corner.thermal)
+        return worst
+
+    best = None
+    widest = None
+    for pair_p in PAIR_P:
+        for pair_n in PAIR_N:
+            found = max((window(pair_p, pair_n, out_p, out_n), out_p, out_n)
+                        for out_p in OUTPUT_P for out_n in OUTPUT_N)
+            if widest is None or found[0] > widest[0]:
+                widest = found
+            if found[0] < HEADROOM_SPARE:
+                continue
+            for scale_p in scales:
+                for scale_n in scales:
+                    if (pair_p, scale_p) not in terms_p or (pair_n, scale_n) not in terms_n:
+                        continue
+                    noise = max(_pair_noise(terms_p[pair_p, scale_p][index], terms_n[pair_n, scale_n][index])
+                                for index in range(len(corners)))
+                    if noise > BUDGET["gm_in"]:
+                        continue
+                    p, n = _pair(LVT, *pair_p, scale_p), _pair(N, *pair_n, scale_n)
+                    key = (p.area + n.area, -found[0])
+                    if best is None or key < best[0]:
+                        best = (key, found, p, n, noise)
+    if best is None:
+        raise SizingError(f"no input pair keeps {HEADROOM_SPARE * 1000:.0f} mV beyond 3 kT/q at every corner "
+                          f"and its noise within {BUDGET['gm_in']} uVrms; the widest window is "
+                          f"{widest[0] * 1000:.1f} mV beyond 3 kT/q")
+    _, (spare, out_p, out_n), p, n, noise = best
+    return {"window_v": spare, "input_p": p, "input_n": n, "pair_noise_uvrms": noise,
+            "output_p": out_p, "output_n": out_n}
+
+
+def _capacitors(cfb, cd, cc, sense):
+    return {"cfbp": cfb, "cfbn": cfb, "cdp": (cd + 1) // 2, "cdn": cd // 2, "ccp": cc, "ccn": cc,
+            "cmp": sense, "cmn": sense}
+
+
+SENSE_UNITS = 2
+TARGET_GAIN = 100.0
+
+
+def size(limits=LIMITS, folder=lookup.TABLES, log=None):
+    """The design point: devices, capacitors and predictions at every corner of the limits file."""
+    corners, rows = read_limits(limits)
+    models = {corner.name: Models(corner, folder) for corner in corners}
+    unit = mim_unit()
+    chosen = choose_devices(models, corners)
+    design = Design(_unit_devices(chosen["input_p"], chosen["input_n"], chosen["output_p"], *chosen["output_n"]))
+    points = {corner.name: operate(models[corner.name], design, corner) for corner in corners}
+    table = {corner.name: margins(points[corner.name], corner) for corner in corners}
+    check_headroom(table)
+
+    # feedback capacitance from the Rfb noise at the hottest corner, then Cfb from the gain
+    conductance = {corner.name: rfb_conductance(corner, folder) for corner in corners}
+    band = (1 / BAND[0] - 1 / BAND[1]) / (4 * math.pi ** 2)
+    ct_min = max(math.sqrt(2 * 4 * BOLTZMANN * (corner.temp + 273.15) * conductance[corner.name] * band)
+                 / (BUDGET["rfb"] * 1e-6) for corner in corners)
+    cfb = math.ceil(ct_min / TARGET_GAIN / unit)
+    while max(conductance.values()) / (2 * math.pi * cfb * unit) > FC_LOW_MAX:
+        cfb += 1
+    typical = points["tt_37c_1v80"]["devices"]
+    cp = typical["mp3"]["cgg"] + typical["mn3"]["cgg"]
+    cd = max(2, round(((TARGET_GAIN - 1) * cfb * unit - cp) / (2 * unit)))
+
+    # Miller capacitors: the least that gives the phase margin and twice the band at every corner
+    cc = None
+    for units in range(1, 61):
+        caps = _capacitors(cfb, cd, units, SENSE_UNITS)
+        figures = [response(points[corner.name], caps, unit) for corner in corners]
+        if min(figure["pm_deg"] for figure in figures) >= PM_MIN_DEG:
+            cc = units
+            break
+    if cc is None:
+        raise SizingError(f"no Miller capacitor up to 60 units gives {PM_MIN_DEG:g} degrees at every corner")
+
+    # Cd: the unit count that centres the corner gains in the window
+    low, high = rows["gain_db"]["min"], rows["gain_db"]["max"]
+    centre = (low + high) / 2
+    best = None
+    for units in range(max(2, cd - 40), cd + 41):
+        caps = _capacitors(cfb, units, cc, SENSE_UNITS)
+        gains = [response(points[corner.name], caps, unit)["gain_db"] for corner in corners]
+        error = max(abs(min(gains) - centre), abs(max(gains) - centre))
+        if best is None or error < best[0] - 1e-12:
+            best = (error, units, min(gains), max(gains))
+    _, cd, gain_low, gain_high = best
+    if gain_low < low + GAIN_SPARE_DB or gain_high > high - GAIN_SPARE_DB:
+        raise SizingError(f"the gain spans {gain_low:.2f} dB to {gain_high:.2f} dB over the corners, "
+                          f"which leaves less than {GAIN_SPARE_DB} dB inside {low:g} dB to {high:g} dB")
+    caps = _capacitors(cfb, cd, cc, SENSE_UNITS)
+
+    # predictions at every corner
+    quarter_p = replace(design.device("mp1"), l=design.device("mp1").l / 2,
+                        fingers=max(1, design.device("mp1").fingers // 2))
+    results = {}
+    for corner in corners:
+        point = points[corner.name]
+        figures = response(point, caps, unit)
+        terms = noise_terms(point, conductance[corner.name], figures["ct"], corner)
+        total = sum(terms.values())
+        device = point["devices"]["mp1"]
+        quarter = dict(models[corner.name].small(quarter_p, device["vgs"], device["vds"], device["vsb"]))
+        faulted = noise_terms(point, conductance[corner.name], figures["ct"], corner, quarter=quarter)
+        noise = _integrate(total) * 1e6
+        current = supply_current(point)
+        results[corner.name] = {
+            "figures": figures, "terms": terms, "total": total, "noise_uvrms": noise,
+            "noise_quarter_uvrms": _integrate(sum(faulted.values())) * 1e6,
+            "idd_ua": current * 1e6, "nef": nef(noise, current, corner),
+            "fc_low_hz": conductance[corner.name] / (2 * math.pi * cfb * unit),
+            "tail_cmrr_db": tail_cmrr_db(point), "margins": table[corner.name]}
+    _check_rows(rows, results, corners)
+    return {"corners": corners, "design": design, "capacitors": caps, "unit_f": unit, "points": points,
+            "results": results, "chosen": chosen, "conductance": conductance, "limits": Path(limits)}
+
+
+def _check_rows(rows, results, corners):
+    """Refuse a design point whose predictions miss a binding row at some corner."""
+    checks = (("noise_uvrms", "noise_uvrms", "max"), ("idd_ua", "idd_ua", "max"), ("bw_hz", "bw_hz", "min"))
+    for row, key, side in checks:
+        limit = rows[row][side]
+        for corner in corners:
+            value = results[corner.name].get(key, results[corner.name]["figures"].get(key))
+            if (side == "max" and value > limit) or (side == "min" and value < limit):
+                raise SizingError(f"{row}: the sizer predicts {value:.4g} at {corner.name} against the "
+                                  f"specification's {side} of {limit:g}")
+    floor = rows["cmrr_cold_db"]["min"] + TAIL_CMRR_SPARE_DB if "cmrr_cold_db" in rows else None
+    for corner in corners:
+        if floor is not None and results[corner.name]["tail_cmrr_db"] < floor:
+            raise SizingError(f"cmrr_cold_db: the tails leave {results[corner.name]['tail_cmrr_db']:.1f} dB at "
+                              f"{corner.name} with {PAIR_OFFSET * 1e3:g} mV of pair offset, under "
+                              f"{floor:g} dB")
+        bandwidth = results[corner.name]["figures"]["bw_hz"]
+        if bandwidth < BW_FACTOR * BAND[1]:
+            raise SizingError(f"bw_hz: {bandwidth:.4g} Hz at {corner.name} is under {BW_FACTOR:g} times "
+                              f"{BAND[1]:g} Hz")
+
+
+def _number(value):
+    if isinstance(value, str):
+        return '"' + value.replace('"', "'") + '"'
+    if isinstance(value, int):
+        return str(value)
+    text = f"{value:.4g}"
+    # toml wants a digit after the point and a point or exponent in a float
+    if "e" in text and "." not in text.split("e")[0]:
+        mantissa, exponent = text.split("e")
+        text = f"{mantissa}.0e{exponent}"
+    elif "e" not in text and "." not in text and "inf" not in text and "nan" not in text:
+        text += ".0"
+    return text
+
+
+def _section(name, values):
+    lines = [f"[{name}]"]
+    lines += [f"{key} = {_number(value)}" for key, value in values.items()]
+    return "\n".join(lines)
+
+
+def _float(value):
+    text = f"{value:.4g}"
+    return float(text)
+
+
+def _relative(path):
+    path = Path(path)
+    return str(path.relative_to(ROOT) if path.is_absolute() and ROOT in path.parents else path)
+
+
+def design_text(result, command):
+    """The design point as TOML, with its generator in the first line."""
+    corners = result["corners"]
+    typical = result["results"]["tt_37c_1v80"]
+    point = result["points"]["tt_37c_1v80"]
+    figures = typical["figures"]
+    unit = result["unit_f"]
+    parts = [f"# generated by {command}; every size in um, current in A, voltage in V, capacitance in F\n"
+             "# device figures are at tt, 37 C, 1.8 V; noise densities are gate-referred, V/rtHz"]
+    parts.append(_section("design", {
+        "kit": "sky130A", "limits": _relative(result["limits"]),
+        "typical": "tt_37c_1v80",
+        "rfb": f"{P} pair of {RFB_W:g}/{RFB_L:g} um per device, gates on the middle node, wells on the output end",
+        "rfb_reset_switch": f"{P} of {RFB_W:g}/{SWITCH_L:g} um in the same well, counted as a second pair",
+        "mim_unit_f": _float(unit), "mim_unit_um": MIM_UNIT,
+        "reference_a": IREF, "tail_a": ITAIL, "quiescent_target_a": IQ,
+        "search_window_v": _float(result["chosen"]["window_v"])}))
+    for name in sorted(result["design"].devices):
+        device = result["design"].devices[name]
+        ad, pd = junction(device.w)
+        values = {"model": device.model, "role": device.role, "w": device.w, "l": device.l,
+                  "fingers": device.fingers, "series": device.series, "ad": ad, "pd": pd}
+        if name in point["devices"]:
+            terms = point["devices"][name]
+            values.update({"id_a": _float(terms["id"]), "gm_s": _float(terms["gm"]),
+                           "vgs_v": _float(terms["vgs"]), "vds_v": _float(terms["vds"]),
+                           "vsb_v": _float(terms["vsb"]),
+                           "noise_1hz_v_rthz": _float(math.sqrt(gate_noise(terms, 1.0))),
+                           "noise_100hz_v_rthz": _float(math.sqrt(gate_noise(terms, 100.0)))})
+        parts.append(_section(f"device.{name}", values))
+    for name, units in result["capacitors"].items():
+        parts.append(_section(f"capacitor.{name}", {"units": units, "w": MIM_UNIT, "l": MIM_UNIT,
+                                                     "c_f": _float(units * unit)}))
+    total = typical["total"]
+
+    def density(frequency):
+        return _float(math.sqrt(float(np.interp(math.log10(frequency), np.log10(FREQUENCIES), total))))
+
+    devices_only = typical["terms"]["gm_in"] + typical["terms"]["gm_fb"]
+
+    def without_rfb(frequency):
+        return _float(math.sqrt(float(np.interp(math.log10(frequency), np.log10(FREQUENCIES), devices_only))))
+
+    parts.append(_section("prediction", {
+        "noise_1hz_v_rthz": density(1.0), "noise_10hz_v_rthz": density(10.0),
+        "noise_100hz_v_rthz": density(100.0), "noise_uvrms": _float(typical["noise_uvrms"]),
+        "devices_noise_1hz_v_rthz": without_rfb(1.0), "devices_noise_10hz_v_rthz": without_rfb(10.0),
+        "devices_noise_100hz_v_rthz": without_rfb(100.0),
+        "devices_noise_uvrms": _float(_integrate(devices_only) * 1e6),
+        "noise_gm_in_uvrms": _float(_integrate(typical["terms"]["gm_in"]) * 1e6),
+        "noise_gm_fb_uvrms": _float(_integrate(typical["terms"]["gm_fb"]) * 1e6),
+        "noise_rfb_uvrms": _float(_integrate(typical["terms"]["rfb"]) * 1e6),
+        "noise_quarter_uvrms": _float(typical["noise_quarter_uvrms"]),
+        "flicker_corner_hz": _float(flicker_corner(point)),
+        "open_loop_db_20hz": _float(figures["open_loop_db"]), "loop_gain_db_20hz": _float(figures["loop_db"]),
+        "gain_db": _float(figures["gain_db"]), "bw_hz": _float(figures["bw_hz"]),
+        "pm_deg": _float(figures["pm_deg"]), "idd_ua": _float(typical["idd_ua"]), "nef": _float(typical["nef"]),
+        "fc_low_hz": _float(typical["fc_low_hz"]), "cp_f": _float(figures["cp"]), "ct_f": _float(figures["ct"]),
+        "output_cm_v": _float(point["nodes"]["out"]), "quiescent_a": _float(point["quiescent"])}))
+    parts.append(_section("node", {name: _float(value) for name, value in point["nodes"].items()}))
+    for corner in corners:
+        entry = result["results"][corner.name]
+        figures = entry["figures"]
+        values = {"gain_db": figures["gain_db"], "bw_hz": figures["bw_hz"], "pm_deg": figures["pm_deg"],
+                  "loop_gain_db_20hz": figures["loop_db"], "noise_uvrms": entry["noise_uvrms"],
+                  "noise_quarter_uvrms": entry["noise_quarter_uvrms"], "idd_ua": entry["idd_ua"],
+                  "fc_low_hz": entry["fc_low_hz"], "tail_cmrr_db": entry["tail_cmrr_db"],
+                  "output_cm_v": result["points"][corner.name]["nodes"]["out"]}
+        values.update({"margin_" + key.replace(" ", "_").replace("-", "_") + "_v": value
+                       for key, value in entry["margins"].items()})
+        parts.append(_section(f"corner.{corner.name}", {key: _float(value) for key, value in values.items()}))
+    return "\n\n".join(parts) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m stagm.sizer", description=__doc__)
+    parser.add_argument("--limits", default="signoff/ina.limits.toml")
+    parser.add_argument("--tables", default="tables")
+    parser.add_argument("--out", default="design/ina.toml")
+    args = parser.parse_args(argv)
+    command = COMMAND
+    try:
+        result = size(args.limits, args.tables)
+    except (SizingError, TableError, kit.KitError) as error:
+        print(f"stagm.sizer: {error}", file=sys.stderr)
+        return 1
+    out = Path(args.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(design_text(result, command))
+    typical = result["results"]["tt_37c_1v80"]
+    print(f"stagm.sizer: {out}: gain {typical['figures']['gain_db']:.2f} dB, noise {typical['noise_uvrms']:.2f} uVrms, "
+          f"supply {typical['idd_ua']:.2f} uA at tt, 37 C, 1.8 V")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

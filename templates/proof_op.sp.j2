@@ -1,0 +1,47 @@
+* ina at {{ process }}, {{ temp }} C, {{ vdd }} V: operating point for the prediction check
+.lib {{ lib }} {{ process }}
+.option gmin=1e-15
+.temp {{ temp }}
+.include {{ netlist }}
+
+vdd vdd 0 dc {{ vdd }}
+vcm vcm 0 dc {{ vdd / 2 }}
+iref vdd ibias dc {{ iref }}
+vrst rst 0 dc 0
+vip inp vcm dc 0
+vin inn vcm dc 0
+cl1 outp 0 {{ load }}
+cl2 outn 0 {{ load }}
+xdut vdd 0 inp inn outp outn vcm ibias rst ina
+
+* the feedback nodes are held at the output common mode, found by iteration, because a plain operating
+* point can settle on the unstable state with both outputs low; at the fixed point the holding sources
+* carry only the junction currents
+vfp xdut.fbp 0 dc {{ vdd / 2 }}
+vfn xdut.fbn 0 dc {{ vdd / 2 }}
+
+.control
+set noaskquit
+set num_threads=1
+let level = {{ vdd / 2 }}
+let change = 1
+repeat {{ iterations }}
+  alter vfp dc = level
+  alter vfn dc = level
+  op
+  let common = (v(outp) + v(outn)) / 2
+  let change = abs(common - level)
+  let level = common
+end
+echo "fixed_point_change_v = $&change"
+let hold = abs(i(vfp)) + abs(i(vfn))
+echo "hold_current_a = $&hold"
+{%- for device in devices %}
+let current = abs(@m.xdut.x{{ device.unit }}.msky130_fd_pr__{{ device.model }}[id])
+echo "id {{ device.name }} = $&current"
+{%- endfor %}
+echo "nodes follow"
+print all
+quit 0
+.endc
+.end
