@@ -888,7 +888,8 @@ def design_text(result, command):
         entry = result["results"][corner.name]
         figures = entry["figures"]
         values = {"gain_db": figures["gain_db"], "bw_hz": figures["bw_hz"], "pm_deg": figures["pm_deg"],
-                  "loop_gain_db_20hz": figures["loop_db"], "noise_uvrms": entry["noise_uvrms"],
+                  "open_loop_db_20hz": figures["open_loop_db"], "loop_gain_db_20hz": figures["loop_db"],
+                  "noise_uvrms": entry["noise_uvrms"], "nef": entry["nef"],
                   "noise_quarter_uvrms": entry["noise_quarter_uvrms"], "idd_ua": entry["idd_ua"],
                   "fc_low_hz": entry["fc_low_hz"], "tail_cmrr_db": entry["tail_cmrr_db"],
                   "output_cm_v": result["points"][corner.name]["nodes"]["out"]}
