@@ -9,7 +9,7 @@ from . import kit, netlist, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMIT = 0.20
-FIGURES = ("id_a", "gm_s", "vgs_v", "noise_1hz_v_rthz", "noise_100hz_v_rthz")
+FIGURES = ("id_a", "gm_s", "vgs_v", "vds_v", "noise_1hz_v_rthz", "noise_100hz_v_rthz")
 # amplifier figures: the design point's name, ngspice's name and how it compares (linear or in dB)
 AMPLIFIER = (("gain_db", "gain_db_20hz", "db"), ("loop_gain_db_20hz", "loop_db_20hz", "db"),
              ("bw_hz", "bw_hz", "linear"), ("pm_deg", "pm_deg", "linear"), ("idd_ua", "idd_a", "micro"),
@@ -98,6 +98,15 @@ def _nodes(text):
     return nodes
 
 
+def check_settled(figures):
+    """The held operating point counts only once the feedback level has settled and the holders are idle."""
+    if figures["fixed_point_change_v"] > SETTLED:
+        raise ProofError(f"the output common mode did not settle in {ITERATIONS} iterations "
+                         f"(last change {figures['fixed_point_change_v']:.3g} V)")
+    if figures["hold_current_a"] > HOLD:
+        raise ProofError(f"the sources holding the feedback nodes carry {figures['hold_current_a']:.3g} A")
+
+
 def simulate(design_path, netlist_path, work, kit_name="sky130A"):
     """Two runs at tt, 37 C, 1.8 V: the amplifier's operating point, then each device alone at its bias."""
     data = netlist.read_design(design_path)
@@ -119,12 +128,7 @@ def simulate(design_path, netlist_path, work, kit_name="sky130A"):
     netlist.render("proof_op.sp.j2", deck, process="tt", temp=37, vdd=1.8, lib=lib, iref=25e-9, load="5p",
                    netlist=Path(netlist_path).resolve(), iterations=ITERATIONS, devices=chosen)
     output = spice.run(deck, first, ProofError)
-    settle = spice.figures(output, ("fixed_point_change_v", "hold_current_a"), ProofError)
-    if settle["fixed_point_change_v"] > SETTLED:
-        raise ProofError(f"the output common mode did not settle in {ITERATIONS} iterations "
-                         f"(last change {settle['fixed_point_change_v']:.3g} V)")
-    if settle["hold_current_a"] > HOLD:
-        raise ProofError(f"the sources holding the feedback nodes carry {settle['hold_current_a']:.3g} A")
+    check_settled(spice.figures(output, ("fixed_point_change_v", "hold_current_a"), ProofError))
     currents = _values(output, "id", [device["name"] for device in chosen], "a drain current")
     nodes = _nodes(output)
 
@@ -140,7 +144,8 @@ def simulate(design_path, netlist_path, work, kit_name="sky130A"):
         terminals = {key: voltage(device[key]) for key in ("gate", "drain", "source", "bulk")}
         biased.append(dict(device, **terminals))
         simulated[device["name"]] = {"id_a": currents[device["name"]],
-                                     "vgs_v": abs(terminals["gate"] - terminals["source"])}
+                                     "vgs_v": abs(terminals["gate"] - terminals["source"]),
+                                     "vds_v": abs(terminals["drain"] - terminals["source"])}
 
     second = work / "devices"
     second.mkdir(parents=True, exist_ok=True)
@@ -183,6 +188,10 @@ def simulate(design_path, netlist_path, work, kit_name="sky130A"):
             guess = guess * 1e-6
         predicted_amplifier[key] = guess
         simulated["amplifier"][key] = found
+    if "output_cm_v" not in predictions:
+        raise ProofError("the design point gives no prediction output_cm_v")
+    predicted_amplifier["output_cm_v"] = float(predictions["output_cm_v"])
+    simulated["amplifier"]["output_cm_v"] = (voltage("outp") + voltage("outn")) / 2
     return predicted, simulated, predicted_amplifier
 
 

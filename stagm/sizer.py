@@ -719,7 +719,7 @@ def size(limits=LIMITS, folder=lookup.TABLES, log=None):
     cp = typical["mp3"]["cgg"] + typical["mn3"]["cgg"]
     cd = max(2, round(((TARGET_GAIN - 1) * cfb * unit - cp) / (2 * unit)))
 
-    # Miller capacitors: the least that gives the phase margin and twice the band at every corner
+    # the least Miller capacitance that gives the phase margin at every corner
     cc = None
     for units in range(1, 61):
         caps = _capacitors(cfb, cd, units, SENSE_UNITS)
@@ -730,7 +730,7 @@ def size(limits=LIMITS, folder=lookup.TABLES, log=None):
     if cc is None:
         raise SizingError(f"no Miller capacitor up to 60 units gives {PM_MIN_DEG:g} degrees at every corner")
 
-    # Cd: the unit count that centres the corner gains in the window
+    # the Cd count that centres the corner gains in the window
     low, high = rows["gain_db"]["min"], rows["gain_db"]["max"]
     centre = (low + high) / 2
     best = None

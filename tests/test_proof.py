@@ -10,13 +10,15 @@ CASES = ROOT / "tests" / "cases"
 
 
 def predicted(**figures):
-    values = {"id_a": 1e-7, "gm_s": 2e-6, "vgs_v": 0.5, "noise_1hz_v_rthz": 1e-6, "noise_100hz_v_rthz": 2e-7}
+    values = {"id_a": 1e-7, "gm_s": 2e-6, "vgs_v": 0.5, "vds_v": 0.3, "noise_1hz_v_rthz": 1e-6,
+              "noise_100hz_v_rthz": 2e-7}
     values.update(figures)
     return values
 
 
 def simulated():
-    return {"id_a": 1e-7, "gm_s": 2e-6, "vgs_v": 0.5, "noise_1hz_v_rthz": 1e-6, "noise_100hz_v_rthz": 2e-7}
+    return {"id_a": 1e-7, "gm_s": 2e-6, "vgs_v": 0.5, "vds_v": 0.3, "noise_1hz_v_rthz": 1e-6,
+            "noise_100hz_v_rthz": 2e-7}
 
 
 @pytest.mark.parametrize("factor, held", [(1.199, True), (1.201, False), (0.801, True), (0.799, False)])
@@ -104,5 +106,14 @@ def test_failed_simulation_fails(tmp_path):
     broken = tmp_path / "ina.spice"
     broken.write_text((ROOT / "netlist" / "ina.spice").read_text().replace("sky130_fd_pr__nfet_01v8 ",
                                                                            "sky130_fd_pr__nokit_nfet ", 1))
-    with pytest.raises(proof.ProofError):
+    with pytest.raises(proof.ProofError, match="ngspice"):
         proof.simulate(design, broken, tmp_path / "work")
+
+
+@pytest.mark.parametrize("change, hold, message", [
+    (proof.SETTLED * 1.01, 0.0, "did not settle"), (0.0, proof.HOLD * 1.01, "holding the feedback nodes carry"),
+])
+def test_unsettled_or_loaded_operating_point_fails(change, hold, message):
+    with pytest.raises(proof.ProofError, match=message):
+        proof.check_settled({"fixed_point_change_v": change, "hold_current_a": hold})
+    proof.check_settled({"fixed_point_change_v": proof.SETTLED * 0.99, "hold_current_a": proof.HOLD * 0.99})
