@@ -532,7 +532,8 @@ def response(point, caps, unit):
     cp = devices["mp3"]["cgg"] + devices["mn3"]["cgg"]
     ct = cfb + 2 * cd + cp
     beta = cfb / ct
-    c_node = devices["mp13"]["cgg"] + devices["mn13"]["cgg"]
+    # the floating pair's gates are held, so its channels load the output gates too
+    c_node = sum(devices[name]["cgg"] for name in ("mp13", "mn13", "mp11", "mn11"))
     c_load = LOAD + caps["cmp"] * unit + cfb * (ct - cfb) / ct
     second = gm_out / g_out
     dominant = g1 / (2 * math.pi * cc * (1 + second))
