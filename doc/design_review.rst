@@ -28,22 +28,26 @@ Findings of the first review
        corners, with body effect. The sizer writes each of the five headroom margins in volts and
        predicts the open-loop gain at 20 Hz at every corner. A supply-independent common mode is
        the named fallback.
-     - The sizer's headroom check with one case just past each condition, and the ac rows at all
-       21 corners. Both come with the sizer (pending ``stagm:sizer:ina``, ``ina:spec:*``).
+     - The sizer's headroom check, which ``test_each_condition_just_past_its_limit_is_refused``
+       holds to each of the five conditions, and the margins in ``design/ina.toml``: at least 13 mV
+       beyond 3 kT/q at every corner (the nmos tail at fs, 0 C, 1.62 V), with the loop gain at
+       20 Hz predicted between 32.8 dB and 55.4 dB. The ac rows at all 21 corners come with the ac
+       bench (pending ``ina:spec:*``).
    * - 2
      - Without a source-to-bulk axis the tables give MN1 0.409 V of VGS where the circuit needs
        0.503 V, and MP1 0.370 V against 0.474 V.
      - weakens a result
      - A VSB axis of 0 V to 0.9 V in every device table, and VGS in the 20 % prediction check.
      - The tables hold the axis (0, 0.45 and 0.9 V), and ``tests/test_lookup.py`` refuses a point
-       just outside it. The prediction check against ngspice comes with the sizer (pending
-       ``stagm:proof:ina``).
+       just outside it. ``make proof`` compares the VGS and VDS of every device with ngspice; the
+       largest errors on commit 7f50f95 were 0.5 % and 2.2 % (MN1, MNC2).
    * - 3
      - A pfet_01v8 diode pair simulates as 1.57 TOhm instead of 7.3 TOhm under the default gmin of
        1e-12 S, which is also noiseless. A pfet_01v8_lvt pair moves the high-pass pole into the band
        at ff, 60 C.
      - misses rows
-     - Rfb of pfet_01v8 with its well on the middle node. gmin = 1e-15 in ``signoff``'s options
+     - Rfb of pfet_01v8, with its wells on the output end of each pair in the design point (the
+       sizing chapter gives the reason). gmin = 1e-15 in ``signoff``'s options
        (``signoff/ina.toml``) and in every deck of the project. A pseudo-resistor table at every
        corner, and the ac bench prints the feedback-node level and the lower -3 dB frequency.
      - The pseudo-resistor tables at every corner, built with drawn junctions, and
@@ -86,7 +90,8 @@ Findings of the first review
      - may not be caught
      - The sizer predicts the faulted noise at every corner. The fault stays, and if it does not
        fail the row it is listed as a miss. The design is not made noisier to catch it.
-     - The faults check of ``signoff run``, with the sizer (pending
+     - The sizer predicts 2.67 uVrms to 3.12 uVrms with the quad at a quarter of its area, so the
+       fault will not fail the 4 uVrms row and stands as a listed miss once it is written (pending
        ``stagm:fault:input_quad_quarter_area``).
    * - 9
      - The first probe copied the reference diode's noise onto the gate, so every flicker density
@@ -109,7 +114,8 @@ Findings of the first review
        current-reused pairs alone gives an NEF of 3.74.
      - stretch row
      - None for this design, which expects an NEF of 6 to 7. A low-power variant may aim at it.
-     - The nef row, printed as a known miss once the ac bench exists.
+     - The sizer predicts an NEF of 5.56 at tt. The nef row prints it as a known miss once the ac
+       bench exists.
    * - 12
      - pfet_01v8 at 0.42/20 and 1/10 and nfet_01v8 at 0.42/20 stop ngspice at ss with "Pclm is not
        positive".
@@ -139,9 +145,10 @@ Cases of the second review
        operating point and cannot see it. It holds for the plan, found by reading; the amplifier is
        not built, so nothing was simulated.
      - not built yet
-     - The CMFB must be able to leave the latched state at either rail, or fbp and fbn are preset to
-       vcm at start-up. A supply ramp from 0 V, and release from both rails, at every corner.
-     - ``stagm:bench:tran:startup``, and the sizer's row ``stagm:sizer:ina``.
+     - While ``rst`` is high, pfet_01v8 switches in the Rfb well tie fbp, fbn and both outputs to
+       vcm; the netlist has them. The CMFB steers at most 150 nA of each nmos tail, so the preset
+       must carry the escape. A supply ramp from 0 V, and release from both rails, at every corner.
+     - ``stagm:bench:tran:startup`` and ``ina:spec:startup_gain_db``.
    * - 2
      - Mismatch runs only at tt and at fs and sf, 60 C, 1.98 V, while the tails are tightest at
        0 C and 1.62 V. A weak-inversion tail with 71 mV of VDS changes its current by about 2.2 per
@@ -150,9 +157,10 @@ Cases of the second review
        not built.
      - not built yet
      - 30-sample CMRR and PSRR rows at 70 dB at ss, sf and fs, 0 C, 1.62 V, now locked as
-       cmrr_cold_db and psrr_cold_db. The sizer budgets tail output conductance times pair offset
-       there.
-     - ``ina:spec:cmrr_cold_db``, ``ina:spec:psrr_cold_db`` and ``stagm:sizer:ina``.
+       cmrr_cold_db and psrr_cold_db. The sizer budgets tail output conductance times 0.5 mV of
+       pair offset at every corner and refuses less than 76 dB; the design point leaves 76.3 dB at
+       sf, 0 C, 1.62 V (``test_tail_budget_by_hand``, ``test_tail_budget_just_past_its_limit``).
+     - ``ina:spec:cmrr_cold_db`` and ``ina:spec:psrr_cold_db``.
    * - 3
      - The plan holds the pfet_01v8 pair near 7 TOhm from ss, 0 C to ff, 60 C. The leakage study
        shows that this figure comes from instances without junction area: BSIM4 then takes a fixed
@@ -161,11 +169,13 @@ Cases of the second review
        at 37 C and 1.26 TOhm at 60 C, at every process corner. At 60 C and Cfb = 150 fF the
        high-pass pole is then 0.84 Hz, above the 0.27 Hz that the Rfb noise budget allows. The
        extracted netlist carries drawn junctions, so the misses appear after extraction. It holds.
-     - still open, listed
+     - fixed in the sizing; the row is open
      - Schematics and tables give every device its drawn junction areas, and the pseudo-resistor
-       tables are built with them. The sizer sizes Rfb over the physical spread of its leakage,
-       with a bias that tracks temperature if the pole cannot otherwise stay out of the band.
-     - ``stagm:sizer:ina`` and ``ina:spec:noise_uvrms``.
+       tables are built with them. The sizer takes Rfb from those tables at every corner and sizes
+       Ct for its noise at the hottest one (41 pF for 1.0 uVrms at fs, 60 C), and the high-pass
+       corner stays below 0.56 Hz at every corner. No temperature-tracking bias is needed.
+     - ``ina:spec:noise_uvrms``, until the ac bench injects the Rfb noise that ``.noise`` leaves
+       out.
 
 Pseudo-resistor leakage study
 -----------------------------

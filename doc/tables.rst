@@ -168,9 +168,10 @@ and 0.72 uV/rtHz of noise at 1 Hz for pfet_01v8_lvt, nfet_01v8 and pfet_01v8, an
 Run time
 --------
 
-``make tables`` makes 60 ngspice runs, each in its own folder with one thread, shared among the
-cores by a process pool. On commit 48bb325 it printed a wall time of 80 s on this machine's 8 cores,
-and it rewrote the committed files unchanged. CI rebuilds the 12 tables of the tt corner with
-``make tables-tt``, and ``signoff run`` compares them with the committed files through a
-``[[rebuilt]]`` entry. That rebuild took 49 s on 2 cores (``taskset -c 0,1``) on the same commit,
-where ``make study-tables`` also wrote the accuracy figures above.
+``make tables`` makes 75 ngspice runs, each in its own folder with one thread, shared among the
+cores by a process pool. On commit 48bb325 the 60 device and pseudo-resistor runs printed a wall
+time of 80 s on this machine's 8 cores, and on commit daf1908 the 15 stack runs took 32 s. CI
+rebuilds the 15 tables of the tt corner with ``make tables-tt``, and ``signoff run`` compares them
+with the committed files through a ``[[rebuilt]]`` entry. That rebuild took 71 s on 2 cores
+(``taskset -c 0,1``, a clean clone of commit daf1908). ``make study-tables`` wrote the accuracy
+figures above on commit 48bb325.
