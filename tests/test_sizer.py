@@ -124,7 +124,7 @@ def test_rfb_noise_by_hand():
 def test_closed_loop_gain_by_hand():
     # with a large loop gain the gain is 1 + (2 Cd + Cp) / Cfb
     devices = {name: {"gm": 5e-6, "gds": 1e-11, "cgg": 1e-12} for name in
-               ("mp1", "mp4", "mn1", "mn4", "mp3", "mn3", "mp13", "mn13")}
+               ("mp1", "mp4", "mn1", "mn4", "mp3", "mn3", "mp11", "mn11", "mp13", "mn13")}
     caps = {"cfbp": 2, "cdp": 50, "cdn": 49, "ccp": 10, "cmp": 2}
     unit = 200e-15
     figures = sizer.response({"devices": devices}, caps, unit)
@@ -173,3 +173,14 @@ def test_each_row_just_past_the_prediction(sized, row, key, side, step, refused)
             sizer._check_rows(rows, sized["results"], corners)
     else:
         sizer._check_rows(rows, sized["results"], corners)
+
+
+def test_phase_margin_by_hand():
+    # far above the dominant pole: 90 degrees less the second pole and the Miller zero at unity gain
+    devices = {name: {"gm": 5e-6, "gds": 1e-11, "cgg": 1e-13} for name in
+               ("mp1", "mp4", "mn1", "mn4", "mp3", "mn3", "mp11", "mn11", "mp13", "mn13")}
+    caps = {"cfbp": 2, "cdp": 50, "cdn": 49, "ccp": 3, "cmp": 2}
+    figures = sizer.response({"devices": devices}, caps, 200e-15)
+    unity = figures["beta"] * 10e-6 / (2 * math.pi * 3 * 200e-15)
+    expected = 90 - math.degrees(math.atan(unity / figures["pole_hz"]) + math.atan(unity / figures["zero_hz"]))
+    assert figures["pm_deg"] == pytest.approx(expected, abs=2)
