@@ -108,13 +108,12 @@ def check_settled(figures):
 
 
 def simulate(design_path, netlist_path, work, kit_name="sky130A"):
-    """Two runs at tt, 37 C, 1.8 V: the amplifier's operating point, then each device alone at its bias."""
+    """Three runs at tt, 37 C, 1.8 V: the operating point, each device alone at its bias, the whole amplifier."""
     data = netlist.read_design(design_path)
     predicted = {name: values for name, values in data["device"].items() if "id_a" in values}
-    text = Path(netlist_path).read_text() if Path(netlist_path).is_file() else None
-    if text is None:
+    if not Path(netlist_path).is_file():
         raise ProofError(f"no netlist at {netlist_path}; make netlist writes it")
-    drawn, ports = devices_of(text)
+    drawn, ports = devices_of(Path(netlist_path).read_text())
     missing = sorted(set(predicted) - set(drawn))
     if missing:
         raise ProofError(f"the netlist has no device {', '.join(missing)} that the design point predicts")
