@@ -153,9 +153,9 @@ class Table:
     def _vgs_coefficients(self):
         """Coefficients of the cubics along VGS, by VGS step, L, column, VSB, VDS and power."""
         if self._coefficients is None:
-            for axis in self.axes[2:]:
+            for name, axis in zip(AXES[1:], self.axes[1:]):
                 if len(axis) < 2:
-                    raise ValueError("`x` must contain at least 2 elements.")
+                    raise TableError(f"{self.path} holds one {name} only; the lookup needs two at least")
             values = np.where(self.logarithmic, np.log(np.where(self.logarithmic, self.data, 1.0)), self.data)
             coefficients = PchipInterpolator(self.axes[1], values, axis=1).c
             self._coefficients = np.ascontiguousarray(coefficients.transpose(1, 2, 5, 4, 3, 0))

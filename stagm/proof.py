@@ -77,14 +77,10 @@ def node_name(node, ports):
     return f"xdut.{node}"
 
 
-def _values(text, label, names, what):
-    values = {}
-    for name in names:
-        match = re.search(rf"^{label} {re.escape(name)}[ \t]*=[ \t]*(\S+)[ \t]*$", text, re.M)
-        if not match:
-            raise ProofError(f"ngspice printed no {what} for device {name}")
-        values[name] = spice.number(match.group(1), f"{what} of {name}", ProofError)
-    return values
+def _values(text, label, names):
+    """Figures printed as 'LABEL DEVICE = number', by device."""
+    found = spice.figures(text, [f"{label} {name}" for name in names], ProofError)
+    return {name: found[f"{label} {name}"] for name in names}
 
 
 def _nodes(text):
@@ -128,7 +124,7 @@ def simulate(design_path, netlist_path, work, kit_name="sky130A"):
                    netlist=Path(netlist_path).resolve(), iterations=ITERATIONS, devices=chosen)
     output = spice.run(deck, first, ProofError)
     check_settled(spice.figures(output, ("fixed_point_change_v", "hold_current_a"), ProofError))
-    currents = _values(output, "id", [device["name"] for device in chosen], "a drain current")
+    currents = _values(output, "id", [device["name"] for device in chosen])
     nodes = _nodes(output)
 
     def voltage(node):
@@ -155,7 +151,7 @@ def simulate(design_path, netlist_path, work, kit_name="sky130A"):
         raise ProofError(f"the device run in {second} did not finish")
     names = [device["name"] for device in chosen]
     for label, key in (("gm", "gm_s"), ("noise_1hz", "noise_1hz_v_rthz"), ("noise_100hz", "noise_100hz_v_rthz")):
-        for name, value in _values(output, label, names, key).items():
+        for name, value in _values(output, label, names).items():
             simulated[name][key] = value
 
     third = work / "amplifier"

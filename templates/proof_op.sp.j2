@@ -1,18 +1,5 @@
 * ina at {{ process }}, {{ temp }} C, {{ vdd }} V: operating point for the prediction check
-.lib {{ lib }} {{ process }}
-.option gmin=1e-15
-.temp {{ temp }}
-.include {{ netlist }}
-
-vdd vdd 0 dc {{ vdd }}
-vcm vcm 0 dc {{ vdd / 2 }}
-iref vdd ibias dc {{ iref }}
-vrst rst 0 dc 0
-vip inp vcm dc 0
-vin inn vcm dc 0
-cl1 outp 0 {{ load }}
-cl2 outn 0 {{ load }}
-xdut vdd 0 inp inn outp outn vcm ibias rst ina
+{% include "proof_bench.sp.j2" %}
 
 * the feedback nodes are held at the output common mode, found by iteration, because a plain operating
 * point can settle on the unstable state with both outputs low; at the fixed point the holding sources

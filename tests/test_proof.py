@@ -93,10 +93,10 @@ def test_garbled_netlist_fails():
 
 
 def test_unparsed_figure_fails():
-    with pytest.raises(proof.ProofError, match="gm_s of mn1"):
-        proof._values("gm mn1 = 1.2e-6x\n", "gm", ["mn1"], "gm_s")
+    with pytest.raises(proof.ProofError, match="gm mn1 is not a number"):
+        proof._values("gm mn1 = 1.2e-6x\n", "gm", ["mn1"])
     with pytest.raises(proof.ProofError, match="printed no"):
-        proof._values("gm mn2 = 1e-6\n", "gm", ["mn1"], "gm_s")
+        proof._values("gm mn2 = 1e-6\n", "gm", ["mn1"])
 
 
 def test_failed_simulation_fails(tmp_path):
