@@ -4,7 +4,7 @@ PY := $(VENV)/bin/python
 READY := $(VENV)/.ready
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all layouts tables tables-tt size netlist rebuild proof test study-rfb study-tables clean
+.PHONY: all layouts tables tables-tt size netlist rebuild proof test mc-long study-rfb study-tables clean
 
 all: layouts size netlist
 
@@ -44,6 +44,10 @@ proof: $(READY)
 test: layouts tables-tt rebuild proof
 	$(PY) -m pytest -q
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+# the mismatch rows over 500 samples at the typical corner, outside CI
+mc-long: $(READY)
+	$(PY) -m stagm.mc_long --out doc/mc_long.rst
 
 study-rfb: $(READY)
 	$(PY) -m stagm.rfb --out build/rfb --csv doc/rfb_leakage.csv
