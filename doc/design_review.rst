@@ -6,7 +6,8 @@ changes, and the budgets. The table below holds each finding with the case that 
 severity, the fix taken (or the reason for none) and the test or run that shows the fix holds. A
 cover that does not exist yet names the part of the work that adds it, and the finding keeps its
 row on ``signoff/pending`` until then. A second review of the plan added three cases, listed after
-the first twelve.
+the first twelve, then come the later findings of the plan's review that the ac bench covers and
+the findings of the ac bench itself.
 
 Findings of the first review
 ----------------------------
@@ -31,8 +32,9 @@ Findings of the first review
      - The sizer's headroom check, which ``test_each_condition_just_past_its_limit_is_refused``
        holds to each of the five conditions, and the margins in ``design/ina.toml``: at least 13 mV
        beyond 3 kT/q at every corner (the nmos tail at fs, 0 C, 1.62 V), with the loop gain at
-       20 Hz predicted between 32.8 dB and 55.4 dB. The ac rows at all 21 corners come with the ac
-       bench (pending ``ina:spec:*``).
+       20 Hz predicted between 32.8 dB and 55.4 dB. The ac bench meets the gain row at all 21
+       corners on the schematic (39.92 dB to 40.07 dB), but at fs and sf, 60 C, 1.98 V the pmos
+       pairs keep only 0.11 V to 0.14 V and the mismatch rows there miss (finding 7).
    * - 2
      - Without a source-to-bulk axis the tables give MN1 0.409 V of VGS where the circuit needs
        0.503 V, and MP1 0.370 V against 0.474 V.
@@ -70,7 +72,9 @@ Findings of the first review
      - The short form reads T = v(fb) / (v(in) - v(fb)) from the closed-loop ac run, with fbp and
        fbn labelled in the top cell. A probe in a copy of the rendered netlist is compared with it
        once.
-     - pm_deg and the one-point comparison, with the loop bench (pending ``stagm:bench:loop``).
+     - The ac bench prints pm_deg from the closed-loop nodes: 72.9 degrees at tt, 37 C, 1.8 V and
+       70.6 degrees at worst (ss, 0 C, 1.62 V). The comparison with a probe comes with the loop
+       bench (pending ``stagm:bench:loop``).
    * - 6
      - hpf_low_hz and hpf_high_hz name a filter and a bench that the first releases do not build.
      - minor
@@ -83,7 +87,9 @@ Findings of the first review
      - weakens a result
      - The locked rows cmrr_corners_db and psrr_corners_db, 30 samples at fs and sf, 60 C, 1.98 V.
        The datasheet labels a mismatch-free corner figure as such.
-     - cmrr_corners_db and psrr_corners_db, with the ac bench (pending ``ina:spec:*``).
+     - cmrr_corners_db and psrr_corners_db on the schematic, which miss: 47.6 dB and 35.8 dB at
+       fs, 60 C, 1.98 V. Three attempts to widen the window failed (the ac bench's chapter, hot
+       corners), so both rows stay open with their figures.
    * - 8
      - With 100/8 pair devices the input quad at a quarter of its area gives 3.53 uVrms to
        3.89 uVrms at tt, inside the 4 uVrms row, so the planted fault may not be caught.
@@ -114,8 +120,8 @@ Findings of the first review
        current-reused pairs alone gives an NEF of 3.74.
      - stretch row
      - None for this design, which expects an NEF of 6 to 7. A low-power variant may aim at it.
-     - The sizer predicts an NEF of 5.56 at tt. The nef row prints it as a known miss once the ac
-       bench exists.
+     - The nef row prints it as a known miss: 5.54 at tt (the sizer predicts 5.56) and 5.50 to
+       6.03 over the corners.
    * - 12
      - pfet_01v8 at 0.42/20 and 1/10 and nfet_01v8 at 0.42/20 stop ngspice at ss with "Pclm is not
        positive".
@@ -148,6 +154,9 @@ Cases of the second review
      - While ``rst`` is high, pfet_01v8 switches in the Rfb well tie fbp, fbn and both outputs to
        vcm; the netlist has them. The CMFB steers at most 150 nA of each nmos tail, so the preset
        must carry the escape. A supply ramp from 0 V, and release from both rails, at every corner.
+       The ac bench confirms the rail states: a plain operating point at tt lands with both outputs
+       at 0.12 V, so the bench starts from nodesets, and 10 of 90 cold samples still land there.
+       The preset must also set the sensed common mode cms (the ac bench's chapter).
      - ``stagm:bench:tran:startup`` and ``ina:spec:startup_gain_db``.
    * - 2
      - Mismatch runs only at tt and at fs and sf, 60 C, 1.98 V, while the tails are tightest at
@@ -160,7 +169,9 @@ Cases of the second review
        cmrr_cold_db and psrr_cold_db. The sizer budgets tail output conductance times 0.5 mV of
        pair offset at every corner and refuses less than 76 dB; the design point leaves 76.3 dB at
        sf, 0 C, 1.62 V (``test_tail_budget_by_hand``, ``test_tail_budget_just_past_its_limit``).
-     - ``ina:spec:cmrr_cold_db`` and ``ina:spec:psrr_cold_db``.
+       The ac bench measures 67.7 dB at sf, 0 C, 1.62 V (sample 19), so the case holds for the
+       design too and the sizer's budget of the tails alone is not the whole mechanism.
+     - still open: ``ina:spec:cmrr_cold_db/schematic`` and ``ina:spec:psrr_cold_db/schematic``.
    * - 3
      - The plan holds the pfet_01v8 pair near 7 TOhm from ss, 0 C to ff, 60 C. The leakage study
        shows that this figure comes from instances without junction area: BSIM4 then takes a fixed
@@ -174,8 +185,83 @@ Cases of the second review
        tables are built with them. The sizer takes Rfb from those tables at every corner and sizes
        Ct for its noise at the hottest one (41 pF for 1.0 uVrms at fs, 60 C), and the high-pass
        corner stays below 0.56 Hz at every corner. No temperature-tracking bias is needed.
-     - ``ina:spec:noise_uvrms``, until the ac bench injects the Rfb noise that ``.noise`` leaves
-       out.
+     - Fixed on the schematic: with the injected Rfb noise the row reads 2.51 uVrms to 3.10 uVrms
+       (``tests/test_rfb_injection.py``). ``ina:spec:noise_uvrms`` waits for the layout.
+
+Later findings of the plan's review
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 36
+
+   * - no.
+     - failing case
+     - fix
+     - covered by
+   * - 13
+     - The plan's flat 7 TOhm of Rfb held only for instances without junction areas.
+     - Drawn junctions on every instance, and Rfb and Ct sized together at the hottest corner.
+     - The noise row at all 21 corners with the injected Rfb term (2.51 uVrms to 3.10 uVrms on the
+       schematic), and the lower -3 dB frequency of 0.47 Hz to 0.51 Hz at 60 C.
+   * - 14
+     - A floating n-well of Rfb leaks to the substrate through a diode no simulation contains.
+     - Both wells of Rfb and the reset switches are on the outputs, so no well floats.
+     - The ac bench's vfb_v against vout_cm_v: within 79 uV at 0 C, which is the solver's tolerance,
+       and within 6 uV at 60 C.
+   * - 16
+     - An nfet switch on a feedback node leaks into the substrate through Rfb.
+     - pfet_01v8 switches in the Rfb well.
+     - The same vfb_v against vout_cm_v at 0 C and 60 C.
+   * - 18
+     - ``.noise`` shows the junction-dominated Rfb as noiseless.
+     - The ac bench injects sqrt(4kT G) at each feedback node, G from the pseudo-resistor table of
+       the connection drawn.
+     - ``tests/test_rfb_injection.py``: the noise power steps by a ratio of 2.02 when G doubles, and
+       the term (0.233 uVrms at tt) is the sizer's 0.235 uVrms.
+   * - 19
+     - Wells on the output side halve Rfb and rectify the signal.
+     - Wells on the output side stay, with the halved Rfb in the table, the noise sizing and the
+       pole check; the buffered middle-node well was not taken (the sizing chapter gives the
+       reason).
+     - The noise row; the rectification over a pulse comes with the pulse bench (pending
+       ``stagm:bench:tran:pulse``).
+
+Findings of the ac bench
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 26 36
+
+   * - no.
+     - failing case
+     - status
+     - covered by
+   * - A
+     - The common-mode loop is unstable at every corner: -25.4 degrees to -16.7 degrees at a
+       crossing of 50 kHz to 76 kHz, and a 10 mV step of vcm at tt gives a lasting oscillation of
+       the output common mode from 0.62 V to 1.06 V (``benches/cm_step.sp``). No locked row
+       measures this loop.
+     - open; five attempts failed, and the CMFB needs a redesign (the ac bench's chapter)
+     - The project's own stretch row cm_pm_deg (at least 45 degrees), pending
+       ``stagm:bench:loop:common_mode``.
+   * - B
+     - signoff runs ngspice with ``ngbehavior=hsa``, in which a dc sweep solves every point afresh,
+       so a sweep cannot follow the working state from a reset state.
+     - handled in the bench
+     - The bench starts from nodesets on labelled nets (the ac bench's chapter, operating point).
+   * - C
+     - The sensed common mode cms has its dc level only through the CMFB pseudo-resistors, so a
+       transient that starts with cms away from the outputs drives them to a rail.
+     - not built yet
+     - The reset must preset cms too (pending ``stagm:bench:tran:startup``).
+   * - D
+     - The sizer's two-pole model predicts 16.4 kHz and 76.4 degrees at fs, 60 C, 1.98 V, where the
+       ac bench measures 6.0 kHz and 86.5 degrees, because the tables' three VDS points do not
+       follow the pmos pairs' output conductance near the edge of saturation.
+     - open; the rows hold with margin
+     - The sizing chapter, bench against prediction.
 
 Pseudo-resistor leakage study
 -----------------------------

@@ -239,20 +239,48 @@ models missed and were mended: without the stack tables the white density of the
 31 % high at 100 Hz, and without the floating pair's gate capacitance on the output gates the phase
 margin read 68.2 degrees against 63.1 degrees in ngspice.
 
-A plain operating point of the amplifier settles on a second, unstable state with both outputs and
-both feedback nodes near 0.6 V, where the feedback pair's nmos tail is in triode and the CMFB has
-run out of range. Node sets at the intended voltages do not keep ngspice away from it. The first
-run therefore holds fbp and fbn with voltage sources and moves them to the output common mode until
-the two agree within 10 uV (the feedback level is a fixed point of that iteration), then checks
-that the holding sources carry less than 1 pA. The third run sets every node to that point, leaves
-the feedback nodes free and checks that they stay within 1 mV.
+A plain operating point of the amplifier lands in a rail state, and node sets on a few nodes only
+move it to the other rail or to a state near 0.6 V where the feedback pair's nmos tail is in
+triode. The first run therefore holds fbp and fbn with voltage sources and moves them to the output
+common mode until the two agree within 10 uV (the feedback level is a fixed point of that
+iteration), then checks that the holding sources carry less than 1 pA. The third run sets every
+node to that point, leaves the feedback nodes free and checks that they stay within 1 mV.
+
+Bench against prediction
+------------------------
+
+The ac bench (its own chapter) measures the rendered schematic with the set-up of the prediction
+check. At tt, 37 C, 1.8 V, from ``signoff run signoff/ina.toml`` at commit 351712a:
+
+=================== ========== ========== ==========
+figure              sizer      ac bench   difference
+=================== ========== ========== ==========
+gain                40.01 dB   40.02 dB   +0.01 dB
+bandwidth           17.58 kHz  16.33 kHz  -7.1 %
+phase margin        73.5 deg   72.9 deg   -0.6 deg
+noise, 1 to 350 Hz  2.725 uV   2.721 uV   -0.1 %
+supply current      1.043 uA   1.042 uA   -0.1 %
+lower -3 dB         0.0421 Hz  0.0414 Hz  -1.5 %
+NEF                 5.56       5.54       -0.3 %
+output common mode  0.8742 V   0.8724 V   -1.8 mV
+=================== ========== ========== ==========
+
+Every figure agrees within 20 %. Away from tt the model is weaker: at fs, 60 C, 1.98 V it predicts
+16.4 kHz and 76.4 degrees where the bench measures 6.0 kHz and 86.5 degrees, because the tables'
+three VDS points do not follow the output conductance of the pmos pairs near the edge of
+saturation, where they sit at that corner. The sizer has no model of the common-mode loop, which
+the bench finds unstable.
 
 Open items
 ----------
 
 - The flicker corner (75 Hz) misses the 1 Hz target (``stagm:sizer:flicker_corner_hz``).
-- The specification rows need the ac bench, the mismatch runs and the layout (``ina:spec:*``).
+- The common-mode loop is unstable at every corner, and the CMFB needs a redesign
+  (``stagm:bench:loop:common_mode``).
+- The mismatch rows at fs and sf, 60 C, 1.98 V miss, and ten runs at the cold corners land in a
+  rail state (``ina:spec:*``).
 - Start-up from either rail is not benched; the CMFB steers at most 150 nA per nmos tail, so the
-  reset preset must carry the escape (``stagm:bench:tran:startup``).
+  reset preset must carry the escape, and it must preset cms as well
+  (``stagm:bench:tran:startup``).
 - The cells ``ina_quad_p`` and ``ina_mim_array`` still have the provisional sizes of
   ``design/ina_cells.toml``, not those of the design point.
