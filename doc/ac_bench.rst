@@ -199,8 +199,15 @@ architecture can keep.
   20 kHz, the margin stays negative.
 - A capacitor on the CMFB control node: the margin falls further.
 
-The CMFB therefore needs a redesign, for instance one whose correction reaches the first-stage
-nodes without passing through the long pairs, with its noise kept common. The row
+One probe points the way. With the correction sunk at the first-stage nodes b1 and b2 by one
+5/4 um nfet each, and the fixed tails at 11 units, the margin reaches 59.7 degrees at tt, 37 C,
+1.8 V and 40.3 degrees at sf, 0 C, 1.62 V. It is not a design: the two sinks' noise is
+differential (5.2 uVrms at tt), the output common mode sits 112 mV under vcm, and the runs at fs,
+60 C, 1.98 V and ss, 0 C, 1.62 V land in rail states. A single sink split into both nodes by a
+cascode pair, which keeps its noise common, landed in rail states at tt.
+
+The CMFB therefore needs a redesign whose correction reaches the first-stage nodes without passing
+through the long pairs, with its noise kept common. The row
 ``stagm:bench:loop:common_mode`` on ``signoff/pending`` holds it open.
 
 The hot corners

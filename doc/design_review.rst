@@ -243,7 +243,8 @@ Findings of the ac bench
        crossing of 50 kHz to 76 kHz, and a 10 mV step of vcm at tt gives a lasting oscillation of
        the output common mode from 0.62 V to 1.06 V (``benches/cm_step.sp``). No locked row
        measures this loop.
-     - open; five attempts failed, and the CMFB needs a redesign (the ac bench's chapter)
+     - open; five attempts failed, and the CMFB needs a redesign whose correction reaches the
+       first-stage nodes without the long pairs, as one probe shows (the ac bench's chapter)
      - The project's own stretch row cm_pm_deg (at least 45 degrees), pending
        ``stagm:bench:loop:common_mode``.
    * - B
