@@ -84,7 +84,9 @@ let loop_db = db(loop)
 * principal phase, so that a loop past -180 degrees reads as a negative margin
 let phase = 180 + 180 / pi * ph(loop)
 meas ac gain_20 find gain_db at = 20
-meas ac gain_60 find gain at = 60
+* meas reads the real part of a complex vector, so the magnitude goes in its own vector
+let magnitude = abs(gain)
+meas ac gain_60 find magnitude at = 60
 let edge = gain_20 - 3
 meas ac upper_edge when gain_db = edge fall = last
 meas ac lower_edge when gain_db = edge rise = 1
@@ -131,11 +133,11 @@ echo "psrr_db = $&psrr"
 alter @vdd[acmag] = 0
 alter @vref[acmag] = 1
 ac lin 1 1 1
-let hcm = (v(outp) + v(outn)) / 2
-set hcm_low = $&hcm
+let hcm_low = (v(outp) + v(outn)) / 2
+set low_plot = $curplot
 ac dec 20 2 1e8
 let hcm = (v(outp) + v(outn)) / 2
-let hrel = hcm / $hcm_low
+let hrel = hcm / {$low_plot}.hcm_low
 let tcm = hrel / (1 - hrel)
 let tcm_db = db(tcm)
 let tcm_phase = 180 + 180 / pi * ph(tcm)
