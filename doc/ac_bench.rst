@@ -134,7 +134,7 @@ figure. ``tests/test_mc_long.py`` covers ``make mc-long``.
 Results on the schematic
 ------------------------
 
-These figures come from ``signoff run signoff/ina.toml`` at commit 351712a. Each row's range is over
+These figures come from ``signoff run signoff/ina.toml`` at commit 4b9c5ad. Each row's range is over
 the 21 corners, and the mismatch rows give the worst of their samples.
 
 ================ ============================== =================================================
@@ -151,7 +151,7 @@ cmrr_corners_db                                 47.6 dB (fs, 60 C, 1.98 V, sampl
 psrr_corners_db                                 35.8 dB (fs, 60 C, 1.98 V, sample 22), missed
 cmrr_cold_db                                    67.7 dB (sf, 0 C, 1.62 V, sample 19), 10 runs void
 psrr_cold_db                                    70.6 dB (sf, 0 C, 1.62 V, sample 17), 10 runs void
-cm_pm_deg        -23.1 deg                      -25.4 deg (sf, 60 C, 1.62 V), stretch, missed
+cm_pm_deg        -23.2 deg                      -25.7 deg (sf, 60 C, 1.62 V), stretch, missed
 nef              5.54                           6.03 (fs, 60 C, 1.98 V), stretch, missed
 offset_uv        -35 uV mean, 3 sigma 3.45 mV   stretch, missed
 phase_margin_deg 72.9 deg                       70.6 deg (ss, 0 C, 1.62 V), stretch
@@ -166,8 +166,8 @@ common mode lies 26 mV to 37 mV below vcm at every corner, the CMFB's steering o
 The common-mode loop
 --------------------
 
-The common-mode loop is unstable at every corner. It crosses unity at 50 kHz to 76 kHz with
--25.4 degrees to -16.7 degrees of margin. A second simulation shows the same. The long-form deck
+The common-mode loop is unstable at every corner. It crosses unity at 64 kHz to 75 kHz with
+-25.7 degrees to -16.7 degrees of margin. A second simulation shows the same. The long-form deck
 ``benches/cm_step.sp`` steps vcm by 10 mV at 10 us and prints the swing of the output common mode
 between 200 us and 300 us, long after a stable loop would have settled. ``signoff sim
 signoff/ina.toml cm_step --corner tt_37c_1v80 --schematic --samples 0`` at commit f0c1152 gives
@@ -253,6 +253,6 @@ Mismatch outside CI
 ``make mc-long`` runs the mismatch rows of the typical corner over 500 samples with
 ``signoff sim`` and writes ``doc/mc_long.rst``: the yield, the worst sample and its seed. A sample
 whose run is void counts as a failure. It is not part of CI.
-At commit 351712a every one of the 500 samples met cmrr_db (worst 72.6 dB, sample 238) and
+At commit 4b9c5ad every one of the 500 samples met cmrr_db (worst 72.6 dB, sample 238) and
 psrr_mismatch_db (worst 76.0 dB, sample 456), while 68.4 % kept the offset within 1 mV, whose
 mean plus and minus three sigma spans -3.06 mV to 2.99 mV against the stretch row's 1 mV.

@@ -239,8 +239,8 @@ Findings of the ac bench
      - status
      - covered by
    * - A
-     - The common-mode loop is unstable at every corner: -25.4 degrees to -16.7 degrees at a
-       crossing of 50 kHz to 76 kHz, and a 10 mV step of vcm at tt gives a lasting oscillation of
+     - The common-mode loop is unstable at every corner: -25.7 degrees to -16.7 degrees at a
+       crossing of 64 kHz to 75 kHz, and a 10 mV step of vcm at tt gives a lasting oscillation of
        the output common mode from 0.62 V to 1.06 V (``benches/cm_step.sp``). No locked row
        measures this loop.
      - open; five attempts failed, and the CMFB needs a redesign whose correction reaches the

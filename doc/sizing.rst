@@ -250,7 +250,7 @@ Bench against prediction
 ------------------------
 
 The ac bench (its own chapter) measures the rendered schematic with the set-up of the prediction
-check. At tt, 37 C, 1.8 V, from ``signoff run signoff/ina.toml`` at commit 351712a:
+check. At tt, 37 C, 1.8 V, from ``signoff run signoff/ina.toml`` at commit 4b9c5ad:
 
 =================== ========== ========== ==========
 figure              sizer      ac bench   difference
