@@ -126,10 +126,11 @@ vn_uvrms    4.153      4.162      3.317 (10 Hz to 350 Hz), 4.886 (1 Hz to 1 kHz)
 nef         10.237     10.2375    10.223 (350 Hz of band), 10.579 (at 27 C)
 =========== ========== ========== ======================================================
 
-NEF is checked by hand from the printed noise and current. The noise sweep ends at its last point
-below 350 Hz (346.7 Hz), which lowers vn_uvrms by about 0.1 %. A stand-in whose bandwidth lies far
-above the sweep's 10 MHz gives no crossing, and signoff then voids the run instead of printing a
-figure. ``tests/test_mc_long.py`` covers ``make mc-long``.
+The test computes NEF apart, from the printed noise and current. The noise sweep ends at its last
+point below 350 Hz (346.7 Hz), which lowers vn_uvrms by about 0.1 %. A stand-in whose bandwidth
+lies far above the sweep's 10 MHz gives no crossing, and signoff then voids the run instead of
+printing a figure. ``tests/test_mc_long.py`` tests how ``make mc-long`` reads and judges the runs,
+on case files.
 
 Results on the schematic
 ------------------------
