@@ -1,9 +1,8 @@
 import math
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import kit
+from . import files, kit
 
 # finger width and length limits of the kit's models, in um
 DEVICES = {
@@ -138,13 +137,7 @@ class MimArray:
 
 def load(path):
     """Read the cell descriptions of a TOML file."""
-    path = Path(path)
-    if not path.is_file():
-        raise DescriptionError(f"cell description file not found: {path}")
-    try:
-        data = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise DescriptionError(f"{path}: {error}") from None
+    data = files.read_toml(path, "cell description file", DescriptionError)
     kit_name = data.get("kit", "sky130A")
     cells = []
     for entry in data.get("quad", []):

@@ -1,13 +1,15 @@
 """The mismatch rows of the ac bench over many samples at the typical corner, outside CI."""
 
 import argparse
+import csv
 import math
 import re
 import shutil
 import subprocess
 import sys
-import tomllib
 from pathlib import Path
+
+from . import files, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNER = "tt_37c_1v80"
@@ -24,12 +26,7 @@ class MonteCarloError(RuntimeError):
 def mismatch_rows(limits):
     """Rows of the ac bench that ask for mismatch samples at the typical corner."""
     path = Path(limits)
-    if not path.is_file():
-        raise MonteCarloError(f"no limits file at {path}")
-    try:
-        data = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise MonteCarloError(f"{path} is not valid TOML: {error}") from None
+    data = files.read_toml(path, "limits file", MonteCarloError)
     rows = []
     for row in data.get("spec", []):
         if not row.get("samples") or not str(row.get("figure", "")).startswith("ac."):
@@ -46,41 +43,42 @@ def mismatch_rows(limits):
     return rows
 
 
-def read_samples(folder, rows, samples):
-    """Each row's figure per sample, from the run logs that signoff sim leaves.
+def read_samples(runs, rows):
+    """Each row's figure per sample.
 
-    A run whose log holds an ngspice error or a failed measure is void, as signoff treats it, so
-    that sample has no value.
+    signoff sim writes every counted sample of a row to values.csv and leaves void runs out, so the
+    samples it counted come from there. A row judged by a statistic keeps only that statistic in
+    values.csv, so its figure per sample is read from the logs of the counted samples.
     """
-    folder = Path(folder)
-    if not folder.is_dir():
-        raise MonteCarloError(f"no runs at {folder}")
+    table = Path(runs) / "values.csv"
+    if not table.is_file():
+        raise MonteCarloError(f"no values file at {table}")
     values = {row["name"]: {} for row in rows}
-    for sample in range(1, samples + 1):
-        log = folder / f"{CORNER}_sample_{sample}" / "run.log"
-        if not log.is_file():
+    with table.open(newline="") as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
+            raise MonteCarloError(f"{table} lacks the columns row, where and value")
+        for line in reader:
+            match = re.fullmatch(rf"{CORNER} sample (\d+)", line["where"] or "")
+            if line["row"] in values and match:
+                what = f"{table}: row {line['row']}, sample {match.group(1)}"
+                values[line["row"]][int(match.group(1))] = spice.number(line["value"], what, MonteCarloError)
+    counted = {sample for row in rows if not row["statistic"] for sample in values[row["name"]]}
+    if not counted:
+        raise MonteCarloError(f"{table} holds no sample of a row judged sample by sample, so the counted "
+                              "runs are unknown")
+    for row in rows:
+        if not row["statistic"]:
             continue
-        text = log.read_text(errors="replace")
-        if re.search(r"^\s*Error|failed!", text, re.M):
-            continue
-        printed = {}
-        for line in text.splitlines():
-            match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
-            if match:
-                printed[match.group(1)] = match.group(2)
-        for row in rows:
-            if row["figure"] not in printed:
-                continue
-            try:
-                value = float(printed[row["figure"]])
-            except ValueError:
-                raise MonteCarloError(f"{log}: {row['figure']} = {printed[row['figure']]!r}") from None
-            if not math.isfinite(value):
-                raise MonteCarloError(f"{log}: {row['figure']} = {printed[row['figure']]!r}")
-            values[row["name"]][sample] = value
+        for sample in sorted(counted):
+            log = Path(runs) / "ac" / f"{CORNER}_sample_{sample}" / "run.log"
+            if not log.is_file():
+                raise MonteCarloError(f"no log at {log}")
+            text = log.read_text(errors="replace")
+            values[row["name"]][sample] = spice.figures(text, [row["figure"]], MonteCarloError)[row["figure"]]
     for name, found in values.items():
         if not found:
-            raise MonteCarloError(f"{folder} holds no sample of row {name}")
+            raise MonteCarloError(f"{table} holds no sample of row {name}")
     return values
 
 
@@ -179,12 +177,12 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     rows = mismatch_rows(ROOT / LIMITS)
     command = f"signoff sim {CONFIG} ac --corner {CORNER} --schematic --samples {arguments.samples}"
-    shutil.rmtree(ROOT / RUNS / "ac", ignore_errors=True)
+    shutil.rmtree(ROOT / RUNS, ignore_errors=True)
     run = subprocess.run(command.split(), cwd=ROOT, capture_output=True, text=True)
     # signoff sim exits 1 when a row is missed, which is a result; anything else is a failed run
     if run.returncode not in (0, 1) or "Not a sign-off." not in run.stdout:
         sys.exit(f"stagm.mc_long: {command} failed:\n{run.stdout[-2000:]}{run.stderr[-2000:]}")
-    values = read_samples(ROOT / RUNS / "ac", rows, arguments.samples)
+    values = read_samples(ROOT / RUNS, rows)
     results = [judge(row, values[row["name"]], arguments.samples) for row in rows]
     seeds = {result["name"]: seed_of(ROOT / RUNS / "ac" / f"{CORNER}_sample_{result['worst_sample']}")
              for result in results}

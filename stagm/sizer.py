@@ -3,14 +3,13 @@
 import argparse
 import math
 import sys
-import tomllib
 from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
 from scipy.optimize import brentq
 
-from . import kit, lookup
+from . import files, kit, lookup
 from .cells import junction
 from .tables import BOLTZMANN, TableError, check_corner
 
@@ -96,12 +95,7 @@ class Device:
 
 def read_limits(path=LIMITS):
     path = Path(path)
-    if not path.is_file():
-        raise SizingError(f"no limits file at {path}")
-    try:
-        data = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise SizingError(f"{path} is not valid TOML: {error}") from None
+    data = files.read_toml(path, "limits file", SizingError)
     corners = []
     for entry in data.get("corner", []):
         try:

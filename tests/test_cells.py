@@ -84,7 +84,7 @@ def test_odd_centre_unit_allowed():
 
 
 def test_missing_file_fails(tmp_path):
-    with pytest.raises(DescriptionError, match="not found"):
+    with pytest.raises(DescriptionError, match="no cell description file"):
         cells.load(tmp_path / "none.toml")
 
 

@@ -12,13 +12,14 @@ CASES = Path(__file__).parent / "cases" / "mc_long"
 
 @pytest.fixture
 def runs(tmp_path):
-    """The three case samples laid out as signoff sim leaves them."""
+    """The case values and three samples' runs laid out as signoff sim leaves them; sample 3 is void."""
+    shutil.copy(CASES / "values.csv", tmp_path / "values.csv")
     for sample in (1, 2, 3):
         folder = tmp_path / "ac" / f"tt_37c_1v80_sample_{sample}"
         folder.mkdir(parents=True)
         shutil.copy(CASES / f"sample_{sample}.out", folder / "run.log")
         shutil.copy(CASES / f"sample_{sample}.sp", folder / "run.sp")
-    return tmp_path / "ac"
+    return tmp_path
 
 
 @pytest.fixture
@@ -45,22 +46,33 @@ def test_missing_or_garbled_limits_fail(tmp_path):
 
 
 def test_a_void_run_has_no_value(runs, rows):
-    values = mc_long.read_samples(runs, rows, 3)
+    # signoff left sample 3 out of values.csv, so its log is not read although it prints figures
+    values = mc_long.read_samples(runs, rows)
     assert values["cmrr_db"] == {1: 74.5, 2: 69.99}
     assert values["offset_uv"] == {1: 310.0, 2: -420.0}
 
 
-def test_missing_runs_or_garbled_values_fail(runs, rows, tmp_path):
-    with pytest.raises(MonteCarloError, match="no runs"):
-        mc_long.read_samples(tmp_path / "nowhere", rows, 3)
-    log = runs / "tt_37c_1v80_sample_1" / "run.log"
-    log.write_text(log.read_text().replace("74.5", "7x.5"))
+def test_missing_or_garbled_runs_fail(runs, rows, tmp_path):
+    with pytest.raises(MonteCarloError, match="no values file"):
+        mc_long.read_samples(tmp_path / "nowhere", rows)
+    log = runs / "ac" / "tt_37c_1v80_sample_1" / "run.log"
+    log.write_text(log.read_text().replace("310.0", "3x0.0"))
+    with pytest.raises(MonteCarloError, match="offset_uv"):
+        mc_long.read_samples(runs, rows)
+    log.unlink()
+    with pytest.raises(MonteCarloError, match="no log"):
+        mc_long.read_samples(runs, rows)
+    table = runs / "values.csv"
+    table.write_text(table.read_text().replace("74.5", "7y.5"))
     with pytest.raises(MonteCarloError, match="cmrr_db"):
-        mc_long.read_samples(runs, rows, 3)
+        mc_long.read_samples(runs, rows)
+    table.write_text("row,where\n")
+    with pytest.raises(MonteCarloError, match="lacks the columns"):
+        mc_long.read_samples(runs, rows)
 
 
 def test_a_value_just_past_the_limit_fails_and_a_void_run_counts_as_a_failure(runs, rows):
-    values = mc_long.read_samples(runs, rows, 3)
+    values = mc_long.read_samples(runs, rows)
     result = mc_long.judge(rows[0], values["cmrr_db"], 3)
     assert result["yield"] == pytest.approx(1 / 3)
     assert result["missing"] == [3] and not result["passed"]
@@ -89,7 +101,7 @@ def test_three_sigma_against_a_hand_calculation(rows):
 
 
 def test_seed_from_the_deck(runs, tmp_path):
-    assert mc_long.seed_of(runs / "tt_37c_1v80_sample_2") == 2
+    assert mc_long.seed_of(runs / "ac" / "tt_37c_1v80_sample_2") == 2
     with pytest.raises(MonteCarloError, match="no deck"):
         mc_long.seed_of(tmp_path)
     (tmp_path / "run.sp").write_text("* no seed here\n")
