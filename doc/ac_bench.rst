@@ -254,6 +254,6 @@ Mismatch outside CI
 ``make mc-long`` runs the mismatch rows of the typical corner over 500 samples with
 ``signoff sim`` and writes ``doc/mc_long.rst``: the yield, the worst sample and its seed. A sample
 whose run is void counts as a failure. It is not part of CI.
-At commit 4b9c5ad every one of the 500 samples met cmrr_db (worst 72.6 dB, sample 238) and
+At commit 9badbe9 every one of the 500 samples met cmrr_db (worst 72.6 dB, sample 238) and
 psrr_mismatch_db (worst 76.0 dB, sample 456), while 68.4 % kept the offset within 1 mV, whose
 mean plus and minus three sigma spans -3.06 mV to 2.99 mV against the stretch row's 1 mV.
