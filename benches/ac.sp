@@ -1,6 +1,5 @@
 * ina ac and noise bench
 
-.param vcm_v = {vdd / 2}
 .param iref = 25n
 .param cload = 5p
 * scale of the injected Rfb conductance; 1 in every signed-off run, changed only by the unit test
@@ -18,17 +17,22 @@
 .func g_rfb(t) {exp(ln(g_37c) + (t < 37 ? slope_cold : slope_hot) * (1 / (t + 273.15) - 1 / 310.15))}
 
 vdd vdd 0 dc {vdd} ac 0
-vref vcm 0 dc {vcm_v} ac 0
 iref vdd ibias dc {iref}
 vrst rst 0 dc 0
-* input common mode, and the difference split evenly about it
-vic ic 0 dc {vcm_v} ac 0
+vrstq rstq 0 dc 0
+* the block's own vcm, copied without load: the input common mode and the cmfb reference vocm, each
+* with an ac source
+eic icm 0 vcm 0 1
+vic ic icm dc 0 ac 0
+eocm ocm 0 vcm 0 1
+vocm vocm ocm dc 0 ac 0
+* the difference, split evenly about the common mode
 vid d 0 dc 0 ac 1
 ep inp ic d 0 0.5
 en ic inn d 0 0.5
 cl1 outp 0 {cload}
 cl2 outn 0 {cload}
-xdut vdd 0 inp inn outp outn vcm ibias rst ina
+xdut vdd 0 inp inn outp outn vcm vocm ibias rst rstq ina
 
 * Rfb noise: .noise gives the junction-dominated pair no noise, so each feedback node gets a
 * noise-only current sqrt(4kT G), from an isolated 1 ohm resistor through a transconductance
@@ -41,13 +45,25 @@ bnzn 0 xdut.fbn i = sqrt(rfb_g_scale * g_rfb(temper)) * v(nzn)
 btemp celsius 0 v = temper
 
 * The amplifier also has two rail states with rst low, both outputs and both feedback nodes at one
-* rail (second review, case 1), so a plain operating point can land in one. Every analysis therefore
-* starts from nodesets on labelled nets at the working state of the typical corner. signoff runs
-* ngspice in its HSPICE mode, in which a dc sweep solves each point afresh, so no sweep can carry
-* the working state from one corner to the next, and a transient from the reset state cannot
-* settle while the common-mode loop oscillates (doc/ac_bench.rst, operating point).
-.nodeset v(xdut.fbp) = {vcm_v} v(xdut.fbn) = {vcm_v} v(outp) = {vcm_v} v(outn) = {vcm_v}
-+ v(xdut.cms) = {vcm_v} v(xdut.a1) = {vdd - 0.8} v(xdut.a2) = {vdd - 0.8} v(xdut.b1) = 0.55 v(xdut.b2) = 0.55
+* rail (second review, case 1), so a plain operating point can land in one. signoff runs ngspice in
+* its HSPICE mode, in which every analysis and every point of a dc sweep solves its operating point
+* afresh from the nodesets. The control section therefore first finds the working state with the
+* common mode of the feedback nodes held at the output common mode by a servo, then copies that state
+* into the nodesets and turns the servo off (g_hold = 0) before anything is measured.
+.param ns_fbp = 0.71 ns_fbn = 0.71 ns_outp = 0.71 ns_outn = 0.71 ns_cms = 0.71 ns_a1 = 0.96
++ ns_a2 = 0.96 ns_b1 = 0.55 ns_b2 = 0.55 ns_vcm = 0.71 ns_abp = 0.71 ns_vt = 0.22
++ ns_qp = {vdd - 0.8} ns_qn = {vdd - 0.8} ns_rq = {vdd - 0.8} ns_vbp = {vdd - 0.9} ns_sni = 0.22
++ ns_snf = 0.22 ns_spi = 1.2 ns_spf = 1.2 ns_cmc = 0.42
+.nodeset v(xdut.fbp) = {ns_fbp} v(xdut.fbn) = {ns_fbn} v(outp) = {ns_outp} v(outn) = {ns_outn}
++ v(xdut.cms) = {ns_cms} v(xdut.a1) = {ns_a1} v(xdut.a2) = {ns_a2} v(xdut.b1) = {ns_b1}
++ v(xdut.b2) = {ns_b2} v(vcm) = {ns_vcm} v(xdut.abp) = {ns_abp} v(xdut.vt) = {ns_vt}
++ v(xdut.qp) = {ns_qp} v(xdut.qn) = {ns_qn} v(xdut.rq) = {ns_rq} v(xdut.vbp) = {ns_vbp}
++ v(xdut.sni) = {ns_sni} v(xdut.snf) = {ns_snf} v(xdut.spi) = {ns_spi} v(xdut.spf) = {ns_spf}
++ v(xdut.cmc) = {ns_cmc}
+.param g_hold = 0
+.param hold = 0.71
+bhp 0 xdut.fbp i = g_hold * (hold - (v(xdut.fbp) + v(xdut.fbn)) / 2)
+bhn 0 xdut.fbn i = g_hold * (hold - (v(xdut.fbp) + v(xdut.fbn)) / 2)
 
 .control
 set noaskquit
@@ -57,6 +73,34 @@ set band_low = 1
 set band_high = 350
 set floor_db = 200
 set floor_gain = 1e-10
+
+* the working state: the feedback common mode held at the output common mode, which a few steps of
+* the hold level find, then every nodeset at that state and the servo off
+alterparam g_hold = 1e-3
+let level = 0.71
+repeat 6
+  alterparam hold = $&level
+  reset
+  op
+  let level = (v(outp) + v(outn)) / 2
+end
+foreach node fbp fbn cms a1 a2 b1 b2 abp vt qp qn rq vbp sni snf spi spf cmc
+  let value = v(xdut.$node)
+  alterparam ns_$node = $&value
+end
+foreach node outp outn vcm
+  let value = v($node)
+  alterparam ns_$node = $&value
+end
+alterparam g_hold = 0
+reset
+op
+let common = (v(outp) + v(outn)) / 2
+let span = v(xdut.a1) - v(xdut.b1)
+if abs(common - v(vcm)) > 0.15 | span < 0.1
+  echo "the servo's state does not hold without it"
+  quit 1
+end
 
 * operating point, and the dc gain from a sweep of the differential input by 1 mV each way
 * (the middle point is the operating point; ngspice's tf stops with a segmentation fault here)
@@ -73,6 +117,14 @@ echo "vfb_v = $&vfb"
 echo "vout_cm_v = $&vout_cm"
 echo "idd_ua = $&idd_ua"
 echo "offset_uv = $&offset"
+* each quasi-floating gate against the replica level, and the output pmos current
+op
+let dq_p = 1000 * (v(xdut.qp) - v(xdut.rq))
+let dq_n = 1000 * (v(xdut.qn) - v(xdut.rq))
+let i13 = 1e9 * abs(@m.xdut.xmp13.msky130_fd_pr__pfet_01v8[id])
+echo "qp_offset_mv = $&dq_p"
+echo "qn_offset_mv = $&dq_n"
+echo "mp13_na = $&i13"
 
 * differential gain, band and loop gain T = v(fb) / (v(in) - v(fb)), differential
 ac dec 20 1e-5 1e7
@@ -127,11 +179,11 @@ else
 end
 echo "psrr_db = $&psrr"
 
-* common-mode loop: the reference vcm in, the output common mode out. With H = vout_cm / vcm and
+* common-mode loop: the reference vocm in, the output common mode out. With H = vout_cm / vocm and
 * H0 = H at 1 Hz (a run of its own), where the loop gain is large, the common-mode loop gain is
 * Tcm = (H / H0) / (1 - H / H0); its margin is read in the same way as the differential one
 alter @vdd[acmag] = 0
-alter @vref[acmag] = 1
+alter @vocm[acmag] = 1
 ac lin 1 1 1
 let hcm_low = (v(outp) + v(outn)) / 2
 set low_plot = $curplot
@@ -150,7 +202,7 @@ else
 end
 echo "cm_unity_hz = $&cm_crossing"
 echo "cm_pm_deg = $&cm_pm"
-alter @vref[acmag] = 0
+alter @vocm[acmag] = 0
 
 * input-referred noise over the band, from the differential source
 alter @vdd[acmag] = 0

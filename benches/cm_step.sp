@@ -1,24 +1,66 @@
 * ina common-mode step
 
-.param vcm_v = {vdd / 2}
-
 vdd vdd 0 dc {vdd}
-vref vcm 0 dc {vcm_v} pulse({vcm_v} {vcm_v + 0.01} 10u 100n 100n 1 2)
 iref vdd ibias dc 25n
 vrst rst 0 dc 0
-vip inp 0 dc {vcm_v}
-vin inn 0 dc {vcm_v}
+vrstq rstq 0 dc 0
+* the inputs and vocm from the block's vcm without load; vocm steps by 10 mV at 10 us
+eic inp 0 vcm 0 1
+ein inn 0 vcm 0 1
+eocm ocm 0 vcm 0 1
+vocm vocm ocm dc 0 pulse(0 0.01 10u 100n 100n 1 2)
 cl1 outp 0 5p
 cl2 outn 0 5p
-xdut vdd 0 inp inn outp outn vcm ibias rst ina
+xdut vdd 0 inp inn outp outn vcm vocm ibias rst rstq ina
 
-* the working state, as in the ac bench
-.nodeset v(xdut.fbp) = {vcm_v} v(xdut.fbn) = {vcm_v} v(outp) = {vcm_v} v(outn) = {vcm_v}
-+ v(xdut.cms) = {vcm_v} v(xdut.a1) = {vdd - 0.8} v(xdut.a2) = {vdd - 0.8} v(xdut.b1) = 0.55 v(xdut.b2) = 0.55
+* the working state, found as in the ac bench
+.param ns_fbp = 0.71 ns_fbn = 0.71 ns_outp = 0.71 ns_outn = 0.71 ns_cms = 0.71 ns_a1 = 0.96
++ ns_a2 = 0.96 ns_b1 = 0.55 ns_b2 = 0.55 ns_vcm = 0.71 ns_abp = 0.71 ns_vt = 0.22
++ ns_qp = {vdd - 0.8} ns_qn = {vdd - 0.8} ns_rq = {vdd - 0.8} ns_vbp = {vdd - 0.9} ns_sni = 0.22
++ ns_snf = 0.22 ns_spi = 1.2 ns_spf = 1.2 ns_cmc = 0.42
+.nodeset v(xdut.fbp) = {ns_fbp} v(xdut.fbn) = {ns_fbn} v(outp) = {ns_outp} v(outn) = {ns_outn}
++ v(xdut.cms) = {ns_cms} v(xdut.a1) = {ns_a1} v(xdut.a2) = {ns_a2} v(xdut.b1) = {ns_b1}
++ v(xdut.b2) = {ns_b2} v(vcm) = {ns_vcm} v(xdut.abp) = {ns_abp} v(xdut.vt) = {ns_vt}
++ v(xdut.qp) = {ns_qp} v(xdut.qn) = {ns_qn} v(xdut.rq) = {ns_rq} v(xdut.vbp) = {ns_vbp}
++ v(xdut.sni) = {ns_sni} v(xdut.snf) = {ns_snf} v(xdut.spi) = {ns_spi} v(xdut.spf) = {ns_spf}
++ v(xdut.cmc) = {ns_cmc}
+.param g_hold = 0
+.param hold = 0.71
+bhp 0 xdut.fbp i = g_hold * (hold - (v(xdut.fbp) + v(xdut.fbn)) / 2)
+bhn 0 xdut.fbn i = g_hold * (hold - (v(xdut.fbp) + v(xdut.fbn)) / 2)
 
 .control
 set noaskquit
 set num_threads = 1
+
+* the working state: the feedback common mode held at the output common mode, which a few steps of
+* the hold level find, then every nodeset at that state and the servo off
+alterparam g_hold = 1e-3
+let level = 0.71
+repeat 6
+  alterparam hold = $&level
+  reset
+  op
+  let level = (v(outp) + v(outn)) / 2
+end
+foreach node fbp fbn cms a1 a2 b1 b2 abp vt qp qn rq vbp sni snf spi spf cmc
+  let value = v(xdut.$node)
+  alterparam ns_$node = $&value
+end
+foreach node outp outn vcm
+  let value = v($node)
+  alterparam ns_$node = $&value
+end
+alterparam g_hold = 0
+reset
+op
+let common = (v(outp) + v(outn)) / 2
+let span = v(xdut.a1) - v(xdut.b1)
+if abs(common - v(vcm)) > 0.15 | span < 0.1
+  echo "the servo's state does not hold without it"
+  quit 1
+end
+
 tran 20n 300u
 let cm = (v(outp) + v(outn)) / 2
 meas tran cm_before find cm at = 9u

@@ -5,67 +5,88 @@ Sizing of the amplifier
 device tables into the design point ``design/ina.toml``: every device size, every capacitor's unit
 count, the operating point at tt, 37 C, 1.8 V and the predictions at each of the 21 corners.
 ``make netlist`` renders ``netlist/ina.spice`` from it through ``templates/ina.spice.j2``, and
-``make proof`` compares the predictions with ngspice. Both files are generated, and CI
-rebuilds the design point and the netlist and compares them with the committed ones. Unless a
-figure names another run, it comes from ``make size`` and ``make proof`` on commit 7f50f95, where
-the sizer took 23 s on one core and the check 30 s.
+``make proof`` compares the predictions with ngspice. Both files are generated, and CI rebuilds the
+design point and the netlist and compares them with the committed ones. Unless a figure names
+another run, it comes from ``make size`` and ``make proof`` on commit COMMIT, where the sizer took
+about 70 s on one core and the check 23 s.
+
+This is the second design point. The first one and the reason it was replaced are at the end of
+this chapter.
 
 The circuit
 -----------
 
 The netlist draws the architecture's circuit with kit devices only. Devices longer than 20 um are
-stacks of units of L = 20 um in series, and wide devices are fingers of 5 um (``m``), so that every
-device is read from the tables at the finger width that they hold.
+stacks of units of L = 20 um in series, and wide devices are fingers of 5 um, so that every device
+is read from the tables at the finger width that they hold. Every instance carries ``mult`` equal
+to its ``m``, because the kit's threshold mismatch falls with the square root of w l mult and
+``m`` alone leaves mult at 1 (the design review's finding E).
 
 .. list-table:: Devices at tt, 37 C, 1.8 V
    :header-rows: 1
 
    * - devices
      - device
-     - W/L per device (um)
+     - fingers x W/L (um)
      - current
    * - MP1 to MP4, input and feedback pmos
      - pfet_01v8_lvt, well on vdd
-     - 8 x 5 / 20
-     - 156 nA
+     - 8 x 5 / 8
+     - 148 nA
    * - MN1 to MN4, input and feedback nmos
      - nfet_01v8
-     - 2 x 5 / (4 x 20)
-     - 154 nA
+     - 18 x 5 / 20
+     - 148 nA
    * - MPT1, MPT2, pmos tails
      - pfet_01v8
      - 12 x 5 / 2
-     - 311 nA
+     - 296 nA
    * - MNT1, MNT2 and MNC1, MNC2, nmos tails, fixed and cmfb parts
      - nfet_01v8
      - 9 x 5 / 4 and 3 x 5 / 4
-     - 218 nA and 94 nA
+     - 218 nA and 78 nA
    * - MP11, MP12 and MN11, MN12, floating class-AB pairs
      - pfet_01v8_lvt in wells on their sources, nfet_01v8
-     - 6 x 5 / 2 each
-     - 157 nA and 154 nA
+     - 12 x 5 / 1 and 6 x 5 / 2
+     - 163 nA and 133 nA
    * - MP13, MP14 and MN13, MN14, outputs
+     - pfet_01v8 on quasi-floating gates, nfet_01v8
+     - 4 x 5 / 4 and 1 x 5 / 20
+     - 105 nA
+   * - MPQ and MNQ, replica of the output pmos and its sink
      - pfet_01v8, nfet_01v8
-     - 4 x 5 / 1 and 5 / 20
-     - 107 nA
-   * - class-AB replicas
-     - as the output and floating devices
-     - a quarter of the output pmos, the output nmos four times in series, one floating finger
-     - 26 nA each
-   * - reference diode, pmos bias diode and mirrors
-     - nfet_01v8 5 / 4, pfet_01v8 5 / 2
+     - 1 x 5 / 4 and one nmos unit
+     - 26 nA
+   * - MNR1, MNR2, MPRS, replica of the output and floating nmos
+     - nfet_01v8, pfet_01v8
+     - the output nmos four times in series, one floating finger
+     - 25 nA
+   * - MNV, MNA with MPV, MPA, replicas of the input nmos for vcm and abp
+     - nfet_01v8, pfet_01v8 units
+     - 3 x 5 / 20
+     - 25 nA each
+   * - MNVT, replica of the nmos tail
+     - nfet_01v8
+     - 3 x 5 / 4
+     - 73 nA
+   * - MNVA with MPVA, level diode, and MNVB, level follower
+     - nfet_01v8
+     - 1 x 5 / (6 x 20) and 16 x 5 / 1
+     - 25 nA and 23 nA
+   * - reference diode MNB and its cascode MNBK, mirror MNB2 and its cascode MNB2K, pmos bias diode MPB
+     - nfet_01v8 5 / 4 (MNBK 4 x 5 / 4), pfet_01v8 5 / 2
      - whole multiples of one unit
      - 25 nA per unit
    * - cmfb pair, its tail and diode
      - pfet_01v8_lvt 2 x 5 / 4, pfet_01v8, nfet_01v8
      - 4 and 2 units
-     - 104 nA in the tail
-   * - Rfb and the cmfb sense resistors
-     - pfet_01v8 diode pairs, wells on the output end
+     - 99 nA in the tail
+   * - Rfb, the cmfb sense resistors and the output gate resistors
+     - pfet_01v8 diode pairs
      - 0.42 / 1
      - none
-   * - reset switches and the rst inverter
-     - pfet_01v8 (nfet_01v8 in the inverter)
+   * - reset and preset switches, the rst and rstq inverters
+     - pfet_01v8 (nfet_01v8 in the inverters)
      - 0.42 / 0.15
      - none
 
@@ -79,57 +100,128 @@ device is read from the tables at the finger width that they hold.
      - 2
      - 412 fF
    * - Cd, two anti-parallel halves
-     - 43 and 42
-     - 17.5 pF
+     - 40 and 40
+     - 16.5 pF
    * - Cc, each side, output to node A
      - 3
      - 618 fF
+   * - Cq, each side, node A to the output pmos gate
+     - 6
+     - 1.24 pF
+   * - Cv, output pmos gate to vdd
+     - 0
+     - none
    * - cmfb sense, each side
      - 2
      - 412 fF
 
-The sizer works in the architecture's order. The currents are the budget's: 25 nA of reference, a
-300 nA tail for each transconductor, 100 nA of output quiescent current on each side, 25 nA in
-each replica and 100 nA in the CMFB. The CMFB steers 3 of the 12 units of each nmos tail, so it can
-move each tail between 225 nA and 375 nA.
+The currents are the budget's: 25 nA of reference, a 300 nA tail for each transconductor, 100 nA
+of output quiescent current on each side, 25 nA in each replica and 100 nA in the CMFB. The vcm
+generator draws 75 nA and the output pmos replica 25 nA, so the supply current is 1.10 uA at tt.
 
-The pair devices come from a search over the headroom window and the noise. For each pair of
-input W/L ratios and output devices the sizer reads VSG and VGS at every corner, with body effect,
-and keeps the combinations whose five conditions leave at least 25 mV beyond 3 kT/q in that quick
-model. Among those it takes the least pair area, scaled in both W and L, that keeps each
-transconductor within its 2.0 uVrms budget at every corner. The white floor of the pair sets most of
-that budget, because the nfet of W/L = 1/8 that the headroom needs runs at gm/ID of about 16 /V, so
-area alone cannot buy the noise down. A stack's white density is lower than that of one unit of
-the same W/L (the stack tables of the device tables chapter), and the sizer reads it from there.
+The common-mode level
+---------------------
 
-The floating pmos of the class-AB pairs and their replica are pfet_01v8_lvt in wells on their own
-sources. With the well on vdd a pfet_01v8 in that place has a threshold of about 1.19 V (VSB of
-0.77 V at tt), so the replica stack of output and floating device needs more than the supply, and a
-first ngspice run of that circuit settled with the replica sink in triode.
+vcm is the gate voltage of MNV, a replica of the input nmos at the pair's current density (three
+of its 18 fingers at 25 nA), whose source sits on MNVT, a replica of the nmos tail at the tail's
+density. The tail replica's VDS is the gate voltage of the long level diode MNVA less that of the
+wide follower MNVB, which runs deep in weak inversion. The nmos tails therefore keep that
+difference, 0.20 V to 0.24 V over the corners, as their VDS, and it grows with temperature, where
+the pmos tails have most room. A second copy of the input nmos replica, MNA, sets the gate of the
+floating pmos (abp) to the same level without loading vcm, so node A sits one floating-pmos VSG
+above vcm and the input pmos keep the difference of the two pfet_01v8_lvt gate voltages as their
+VDS. The sizer picks the floating pmos width for that.
 
-The feedback capacitance follows from the Rfb noise at the hottest corner. Each feedback node sees
-the pair's junction towards the output well and the junction of the reset switch beside it, which
-the sizer counts as a second pair (an upper bound, because the switch's channel is off). At
-fs, 60 C that is 2 / 1.39 TOhm, and the 1.0 uVrms budget then needs Ct of at least 37 pF, so Cfb is
-2 units and Ct about 100 times that, 41 pF. Cd then centres the gain of every corner in the window,
-with Cp taken from the tables' cgg of the feedback pair at each corner (5.9 pF at tt). Cc is the
-least count that gives 60 degrees of phase margin at every corner in the sizer's two-pole model with
-the Miller zero, in which the output gates carry the gate capacitance of the output devices and of
-the floating pair.
+The pmos bias diode MPB is fed from the reference through a cascoded mirror (MNB2 under MNB2K),
+because the plain mirror's output conductance moved every pmos unit by 6 % over the supply range,
+16 nA to 19 nA per tail in ngspice whatever the tail length (finding F of the design review). With
+the cascode the tail current moves by 5.0 nA between 1.62 V and 1.98 V at tt, 0 C
+(``tests/test_output_stage.py``), where the sizer predicts 6.1 nA. The sizer takes the shortest pmos
+unit of 2, 4 and 8 um whose tail moves by at most a tenth of the cmfb's steering current (7.5 nA),
+and the design point gives the change for every process and temperature (``[supply]``).
 
-Connection of Rfb
------------------
+The quasi-floating output gates
+-------------------------------
 
-The wells of Rfb and of the reset switches are on the output end of each pair, which is a driven
-node. The architecture prefers the middle-node well driven by a buffer copy of the middle node. Both
-connections hold the well of the feedback-side junction at a low impedance, so the feedback node
-sees the conductance of one junction in either case, half that of the pair with a floating middle
-well, and its noise and high-pass pole are the same. This equivalence was reasoned from the
-circuit, not simulated. The buffer would cost 20 nA and a small amplifier on each side, and would
-halve the signal swing across the junction, which matters for the rectification of finding 19 of
-the design review; the pulse bench shows whether that is needed. The reset switches tie each
-feedback node and each output to vcm while ``rst`` is high, which empties Cfb without a second
-switch junction on the feedback node.
+MP13 and MP14 take the signal of node A through Cq, and their gates qp and qn take the dc level rq
+of the replica MPQ through a pfet_01v8 pseudo-resistor pair and a preset switch driven from
+``rstq``. The pair and the switch sit in one n-well on rq, so every junction on the gate is at zero
+bias (finding 23). The sizer takes the least Cq that passes at least 0.8 of node A to the gate at
+every corner, against the gate's own capacitance, and counts the gate's conductance as that of Rfb
+(the pair and the switch junction as a second pair). The high-pass corner of the gate is 0.3 mHz at
+0 C and 0.15 Hz at 60 C, far under the band, and the output quiescent current is the replica's
+current times four, 102 nA to 106 nA over the corners.
+
+Below that corner the output pmos is a current source, so the common-mode loop and the output
+common mode pass through MN13 and MN14 alone. Above it MP13 and MN13 push and pull as a class-AB
+pair, and the sizer's loop model counts MP13's gm times the share of node A at its gate.
+
+The supply reaches the output pmos VSG through the gate capacitance that Cq does not hold, so a
+threshold difference between MP13 and MP14 turns supply ripple into a differential current. The
+sizer bounds that term: the pmos gm difference times the supply's share of VSG, referred to the
+input through the first-stage node admittance, Gm_in and gm_out, with the difference at three
+standard deviations of the kit's mismatch model. It takes the shortest output pmos of 1, 2 and
+4 um whose bound meets the PSRR row at every corner, and adds Cv only where none does. The bound
+leaves out the output nmos, which carry the pmos currents and so cancel most of the term, and the
+common-mode loop, which moves the gates with the supply. ngspice with 1 mV in series with MP14's
+gate gives 99.3 dB at tt where the bound reads 83.7 dB, so the output pmos are 4 x 5/4 um where
+5/1 um would serve (95.1 dB in ngspice). The miss stays listed as ``stagm:sizer:psrr_output_term``.
+
+Headroom
+--------
+
+The sizer checks the five conditions of the architecture at all 21 corners with body effect, and
+the feedback pair's tail and devices with their gates at the output common mode moved by 20 mV
+either way, the cmfb's offset over mismatch (three times the 6.1 mV standard deviation of the
+output common mode over the 30 samples of the ac bench at tt). Every VDS must be at least 0.15 V,
+and the sizer refuses less with the condition, the corner and the shortfall. The search keeps
+25 mV more in its quick model. Among the pairs that keep it and meet the noise budget it takes the
+least pair area, and then the floating pmos that leaves the largest least VDS.
+
+.. list-table:: Least VDS of each condition over the 21 corners, sizer and ngspice (schematic, no mismatch)
+   :header-rows: 1
+
+   * - condition
+     - sizer
+     - ngspice
+     - corner of the least
+   * - pmos tail
+     - 0.258 V
+     - 0.255 V
+     - sf, 0 C, 1.62 V
+   * - input pmos
+     - 0.200 V
+     - 0.197 V
+     - ss, 0 C, 1.62 V
+   * - floating pair
+     - 0.222 V
+     - 0.227 V
+     - fs, 60 C
+   * - input nmos
+     - 0.273 V
+     - 0.270 V
+     - sf, 60 C
+   * - nmos tail
+     - 0.182 V
+     - 0.188 V
+     - fs, 0 C, 1.98 V
+   * - feedback nmos tail, output common mode 20 mV low
+     - 0.162 V
+     - (0.188 V without the shift)
+     - fs, 0 C, 1.98 V
+
+The ngspice column comes from an operating-point deck with the ac bench's working state at every
+corner. Every device of the bias, replica and CMFB branches keeps at least 0.22 V.
+
+Noise
+-----
+
+At tt each transconductor gives 1.90 uVrms and Rfb 0.24 uVrms from 1 Hz to 350 Hz, 2.69 uVrms in
+all. The nmos of the pairs carries most of it. The flicker corner of the input pair is 66 Hz against
+the target of 1 Hz, which stays on the pending list. With the input quad at a quarter of its area
+the sizer predicts 2.89 uVrms to 3.34 uVrms, inside the 4 uVrms row, so the planted fault of the
+quarter-area quad will not fail that row (finding 8) and stands as a listed miss. The expected NEF
+is 5.6 at tt, against the stretch row's 3 (finding 11).
 
 Figures against the specification
 ---------------------------------
@@ -143,144 +235,79 @@ Figures against the specification
      - tt
    * - gain_db
      - 39 dB to 41 dB
-     - 39.88 dB (fs, 60 C, 1.98 V) and 40.13 dB (fs, 0 C, 1.62 V)
-     - 40.01 dB
+     - 39.94 dB (ff, 60 C, 1.98 V) and 40.00 dB (tt, 0 C, 1.98 V)
+     - 39.96 dB
    * - noise_uvrms
      - at most 4 uVrms
-     - 2.98 uVrms (fs, 60 C, 1.62 V)
-     - 2.73 uVrms
+     - 2.95 uVrms (fs, 60 C, 1.62 V)
+     - 2.69 uVrms
    * - idd_ua
      - at most 2 uA
-     - 1.07 uA (ff, 60 C, 1.98 V)
-     - 1.04 uA
+     - 1.11 uA (ff, 60 C, 1.98 V)
+     - 1.10 uA
    * - bw_hz
      - at least 350 Hz
-     - 16.4 kHz (ff, 60 C, 1.98 V)
-     - 17.6 kHz
+     - 22.1 kHz (fs, 60 C, 1.62 V)
+     - 23.4 kHz
    * - phase_margin_deg (stretch)
      - at least 45 degrees
-     - 71.6 degrees (ss, 0 C, 1.62 V)
-     - 73.5 degrees
+     - 65.4 degrees (sf, 0 C, 1.98 V)
+     - 65.6 degrees
    * - nef (stretch)
      - at most 3
-     - 5.94 (fs, 0 C, 1.98 V)
-     - 5.56
+     - 5.97 (fs, 0 C, 1.62 V)
+     - 5.6
 
-The loop gain at 20 Hz is between 32.8 dB (fs, 60 C, 1.98 V, where the input pmos has least VDS)
-and 55.4 dB, and the open-loop gain at 20 Hz between 72.9 dB (the same corner) and 95.4 dB. The
-high-pass corner of Rfb and Cfb stays below 0.56 Hz at every corner (fs, 60 C). The output common
-mode sits up to 47 mV below vcm (fs, 0 C, 1.62 V), because the CMFB pair needs that much input to
-steer the nmos tails to balance.
-
-The tails' output conductance acting on 0.5 mV of pair offset (the second review, case 2) leaves at
-least 76.3 dB of CMRR at sf, 0 C, 1.62 V, and the sizer refuses less than the cold CMRR row's
-70 dB plus 6 dB for the other mismatch terms. The CMRR and PSRR rows themselves need the ac bench
-and the mismatch runs.
-
-Headroom
---------
-
-.. list-table:: Least VDS beyond 3 kT/q of each condition, over the 21 corners
-   :header-rows: 1
-
-   * - condition
-     - margin
-     - corner
-   * - pmos tail
-     - 57 mV
-     - sf, 0 C, 1.62 V
-   * - input pmos
-     - 28 mV
-     - fs, 60 C, 1.98 V
-   * - floating pair
-     - 73 mV
-     - ss, 0 C, 1.62 V
-   * - input nmos
-     - 92 mV
-     - sf, 60 C, 1.98 V
-   * - nmos tail
-     - 13 mV
-     - fs, 0 C, 1.62 V
-
-Every other device of the bias, replica and CMFB branches keeps at least 99 mV beyond 3 kT/q.
-The full operating point gives less than the search's quick model, because the CMFB raises the nmos
-tail currents and the pairs run at their own VDS. The design point lists every margin at every
-corner, and the sizer refuses a negative one with the condition, the corner and the shortfall.
-
-Noise
------
-
-At tt each transconductor gives 1.92 uVrms and Rfb 0.24 uVrms from 1 Hz to 350 Hz. The nfet of the
-pairs carries most of both: 0.59 uV/rtHz of flicker noise at 1 Hz against 0.26 uV/rtHz for the
-pfet_01v8_lvt, and its white floor. The flicker corner of the input pair is 75 Hz against the target
-of 1 Hz, which stays on the pending list. With the input quad at a quarter of its area the sizer
-predicts 2.67 uVrms to 3.12 uVrms, inside the 4 uVrms row, so the planted fault of the quarter-area
-quad will not fail that row (finding 8 of the design review) and stands as a listed miss. The
-expected NEF is 5.56 at tt, against the stretch row's 3 (finding 11).
+The loop gain at 20 Hz is between 50.0 dB and 53.1 dB and the open-loop gain at 20 Hz between
+90.0 dB and 93.1 dB. The high-pass corner of Rfb and Cfb stays below 0.56 Hz at every corner. The
+tails' output conductance acting on 0.5 mV of pair offset (the second review, case 2) leaves at
+least 82.0 dB of CMRR (sf, 0 C, 1.62 V), and the sizer refuses less than the cold CMRR row's 70 dB
+plus 6 dB.
 
 Prediction check
 ----------------
 
-``make proof`` runs the rendered netlist at tt, 37 C, 1.8 V with vcm at vdd/2, ibias fed from vdd,
-gmin of 1e-15 and 5 pF on each output, in three ngspice runs. The first finds the operating point,
-the second holds every device alone at the terminal voltages of that point and measures gm and the
-gate-referred noise at 1 Hz and 100 Hz, and the third runs the whole amplifier again for gain, loop
-gain, bandwidth, phase margin, supply current and input-referred noise. Every figure must agree
-with the design point within 20 %: drain current, gm, VGS, VDS and noise of each device, and the
-amplifier's figures with its output common mode. A miss fails unless ``signoff/pending`` lists it as
+``make proof`` runs the rendered netlist at tt, 37 C, 1.8 V with the inputs and vocm copied from the
+block's vcm, ibias fed from vdd, gmin of 1e-15 and 5 pF on each output, in three ngspice runs. The
+first holds fbp and fbn with voltage sources at a level iterated to the output common mode, the
+second holds every device alone at the terminal voltages of that point and measures gm and the
+gate-referred noise at 1 Hz and 100 Hz, and the third runs the whole amplifier free from that point
+for gain, loop gain, bandwidth, phase margin, supply current and input-referred noise. Every figure
+must agree with the design point within 20 %. A miss fails unless ``signoff/pending`` lists it as
 ``stagm:proof:ina:DEVICE:FIGURE``, and a listed miss that holds fails too.
 
-On commit 7f50f95 all 220 figures agreed. The largest errors were 2.0 % for a drain current (MN13),
-7.5 % for gm (MN1), 0.5 % for VGS (MN1), 2.2 % for VDS (MNC2, 4.5 mV) and 2.6 % for a noise density
-(MPT1). For the amplifier the gain agreed within 0.1 %, the loop gain at 20 Hz within 9.5 %, the
-bandwidth within 7.6 %, the phase margin within 0.6 degrees (72.9 degrees in ngspice), the
-integrated noise of the devices within 3.0 % and the output common mode within 2 mV. Two earlier
-models missed and were mended: without the stack tables the white density of the nfet stacks read
-31 % high at 100 Hz, and without the floating pair's gate capacitance on the output gates the phase
-margin read 68.2 degrees against 63.1 degrees in ngspice.
+On commit COMMIT all 274 figures agreed. The largest errors were 4.9 % for a drain current (MN11),
+8.3 % for gm (the stacked level diode MNVA), 0.9 % for VGS (MNVB), 2.3 % for VDS (MNC2) and 8.2 % for
+a noise density (the short follower MNVB at 100 Hz). For the amplifier the gain agreed within
+0.1 %, the loop gain at 20 Hz within 8.6 %, the bandwidth within 18.1 % (23.4 kHz against
+19.8 kHz), the phase margin within 2.8 degrees, the integrated noise of the devices within 2.9 %
+and the output common mode within 7 mV. One fault of the model was mended on the way: the mirror's
+cascode node was solved with the reference's bulk voltage, which put MNB2K's current 35 % high.
 
-A plain operating point of the amplifier lands in a rail state, and node sets on a few nodes only
-move it to the other rail or to a state near 0.6 V where the feedback pair's nmos tail is in
-triode. The first run therefore holds fbp and fbn with voltage sources and moves them to the output
-common mode until the two agree within 10 uV (the feedback level is a fixed point of that
-iteration), then checks that the holding sources carry less than 1 pA. The third run sets every
-node to that point, leaves the feedback nodes free and checks that they stay within 1 mV.
+Further figures are compared with separate ngspice decks in ``tests/test_output_stage.py``: the
+share of node A at the output pmos gate (0.832), the gate's high-pass corner at 37 C and 60 C, the
+pmos tail's change over the supply, and the output pmos PSRR term, whose bound holds and whose
+value misses as described above.
 
-Bench against prediction
-------------------------
+The first design point
+----------------------
 
-The ac bench (its own chapter) measures the rendered schematic with the set-up of the prediction
-check. At tt, 37 C, 1.8 V, from ``signoff run signoff/ina.toml`` at commit 4b9c5ad:
-
-=================== ========== ========== ==========
-figure              sizer      ac bench   difference
-=================== ========== ========== ==========
-gain                40.01 dB   40.02 dB   +0.01 dB
-bandwidth           17.58 kHz  16.33 kHz  -7.1 %
-phase margin        73.5 deg   72.9 deg   -0.6 deg
-noise, 1 to 350 Hz  2.725 uV   2.721 uV   -0.1 %
-supply current      1.043 uA   1.042 uA   -0.1 %
-lower -3 dB         0.0421 Hz  0.0414 Hz  -1.5 %
-NEF                 5.56       5.54       -0.3 %
-output common mode  0.8742 V   0.8724 V   -1.8 mV
-=================== ========== ========== ==========
-
-Every figure agrees within 20 %. Away from tt the model is weaker: at fs, 60 C, 1.98 V it predicts
-16.4 kHz and 76.4 degrees where the bench measures 6.0 kHz and 86.5 degrees, because the tables'
-three VDS points do not follow the output conductance of the pmos pairs near the edge of
-saturation, where they sit at that corner. The sizer has no model of the common-mode loop, which
-the bench finds unstable.
+The first design point drove both output gates straight from nodes A and B, held vcm at vdd/2 from
+outside and used input pairs near W/L of one. Its input and feedback pmos kept only 0.11 V to 0.14 V
+of VDS at fs and sf, 60 C, 1.98 V, and the nmos tails 13 mV beyond 3 kT/q at fs, 0 C, 1.62 V. Over
+30 samples the ac bench measured 47.6 dB of CMRR and 35.8 dB of PSRR at fs, 60 C, 1.98 V, and 10 of
+90 cold samples found no working operating point (``signoff run`` at commit 4b9c5ad). Those
+figures were taken with ``m`` alone on every instance, so each multi-finger device drew the
+mismatch of one finger, which overstated them. The architecture's Headroom section explains the
+change to the present circuit.
 
 Open items
 ----------
 
-- The flicker corner (75 Hz) misses the 1 Hz target (``stagm:sizer:flicker_corner_hz``).
-- The common-mode loop is unstable at every corner, and the CMFB needs a redesign
-  (``stagm:bench:loop:common_mode``).
-- The mismatch rows at fs and sf, 60 C, 1.98 V miss, and ten runs at the cold corners land in a
-  rail state (``ina:spec:*``).
-- Start-up from either rail is not benched; the CMFB steers at most 150 nA per nmos tail, so the
-  reset preset must carry the escape, and it must preset cms as well
-  (``stagm:bench:tran:startup``).
+- The flicker corner (66 Hz) misses the 1 Hz target (``stagm:sizer:flicker_corner_hz``).
+- The common-mode loop is unstable at every corner; the CMFB is unchanged in this design point and
+  its redesign is the next step (``ina:spec:cm_loop_pm_deg``).
+- The output pmos PSRR term is a bound 15 dB under ngspice (``stagm:sizer:psrr_output_term``).
+- Start-up from either rail is not benched (``stagm:bench:tran:startup``).
 - The cells ``ina_quad_p`` and ``ina_mim_array`` still have the provisional sizes of
   ``design/ina_cells.toml``, not those of the design point.

@@ -158,7 +158,7 @@ def simulate(design_path, netlist_path, work, kit_name="sky130A"):
     third.mkdir(parents=True, exist_ok=True)
     deck = third / "amplifier.sp"
     held = [(name, value) for name, value in sorted(nodes.items()) if name != "0" and "." in name]
-    held += [(name, nodes[name]) for name in ("outp", "outn") if name in nodes]
+    held += [(name, nodes[name]) for name in ("outp", "outn", "vcm") if name in nodes]
     netlist.render("proof_ac.sp.j2", deck, process="tt", temp=37, vdd=1.8, lib=lib, iref=25e-9, load="5p",
                    netlist=Path(netlist_path).resolve(), nodes=held)
     output = spice.run(deck, third, ProofError)

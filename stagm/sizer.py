@@ -32,6 +32,11 @@ FIXED_UNITS = 9
 STEER_UNITS = 3
 CMFB_DIODE_UNITS = 2
 CMFB_TAIL_UNITS = 4
+# the replica tail under vcm sinks the two replicas of the nmos input device and the follower
+LEVEL_TAIL_UNITS = 3
+# the reference's cascode diode runs at a quarter of the unit density, which leaves the mirror's
+# cascode more VDS under the pmos bias diode
+CASCODE_UNITS = 4
 
 FINGER = 5.0
 LONG = 20.0
@@ -47,11 +52,28 @@ BW_FACTOR = 2.0
 PM_MIN_DEG = 60.0
 FC_LOW_MAX = 1.0
 
+# least VDS of every device of the stack at every corner, V
+HEADROOM = 0.15
+# offset of the output common mode over mismatch that the feedback pair's conditions allow for, V:
+# the cmfb pair's offset over the mismatch samples of the ac bench (doc/sizing.rst, headroom)
+CMFB_OFFSET = 0.02
+
+# pmos bias units: the shortest length whose tail current moves over the supply range by no more
+# than this share of the cmfb's steering current
+PMOS_UNIT_LENGTHS = (2.0, 4.0, 8.0)
+SUPPLY_SHARE = 0.1
+
+# Cq: the least unit count that passes this share of node A's signal to the output pmos gate
+CQ_SHARE = 0.8
+# a 1 mV threshold difference between the output pmos, for the PSRR term
+OUTPUT_OFFSET = 1e-3
+PSRR_FREQUENCY = 60.0
+
 # pair offset and spare of the tail budget of the second review, case 2
 PAIR_OFFSET = 0.5e-3
 TAIL_CMRR_SPARE_DB = 6.0
 
-# the drawn pseudo-resistor and switch: one finger of this width, wells on the output end
+# the drawn pseudo-resistor and switch: one finger of this width, wells on the driven end
 RFB_W = 0.42
 RFB_L = 1.0
 RFB_WELL = "output"
@@ -195,79 +217,131 @@ class Design:
         return self.devices[name]
 
 
-def _unit_devices(input_p, input_n, out_p_fingers, out_n_length, out_n_series):
-    """The full device list for given input and output devices; bias units and ratios are fixed."""
+@dataclass(frozen=True)
+class Choice:
+    """The devices that the search picks; everything else follows from them."""
+
+    input_p: Device
+    input_n: Device
+    floating_p: Device
+    output_p: Device
+    output_n: Device
+    follower: Device
+    unit_l: float
+
+
+def _unit_devices(choice):
+    """The full device list for a choice of searched devices; bias units and ratios are fixed."""
     unit_n = Device(N, FINGER, 4.0, role="nmos bias unit")
-    unit_p = Device(P, FINGER, 2.0, role="pmos bias unit")
+    unit_p = Device(P, FINGER, choice.unit_l, role="pmos bias unit")
+    replica_fingers = int(round(choice.input_n.fingers * IREPLICA / (ITAIL / 2)))
     devices = {
         "mnb": replace(unit_n, role="reference diode"),
+        "mnbk": replace(unit_n, fingers=CASCODE_UNITS, role="reference cascode diode"),
         "mnb2": replace(unit_n, role="pmos bias mirror"),
+        "mnb2k": replace(unit_n, role="pmos bias mirror cascode"),
         "mpb": replace(unit_p, role="pmos bias diode"),
         "mptc": replace(unit_p, fingers=CMFB_TAIL_UNITS, role="cmfb tail"),
         "mncd": replace(unit_n, fingers=CMFB_DIODE_UNITS, role="cmfb diode"),
         "mpc1": Device(LVT, FINGER, 4.0, 2, role="cmfb pair, sense side"),
         "mpc2": Device(LVT, FINGER, 4.0, 2, role="cmfb pair, reference side"),
-        "mnrs": replace(unit_n, role="pmos replica sink"),
         "mprs": replace(unit_p, role="nmos replica source"),
+        "mpva": replace(unit_p, role="level diode source"),
+        "mnva": Device(N, FINGER, LONG, 1, 6, role="level diode"),
+        "mnvb": replace(choice.follower, role="level follower"),
+        "mnvt": replace(unit_n, fingers=LEVEL_TAIL_UNITS, role="replica of the nmos tail"),
+        "mpv": replace(unit_p, role="vcm replica source"),
+        "mnv": replace(choice.input_n, fingers=replica_fingers, role="vcm replica of the input nmos"),
+        "mpa": replace(unit_p, role="abp replica source"),
+        "mna": replace(choice.input_n, fingers=replica_fingers, role="abp replica of the input nmos"),
+        "mpq": replace(choice.output_p, fingers=int(round(choice.output_p.fingers * IREPLICA / IQ)),
+                       role="replica of the output pmos"),
+        "mnq": replace(unit_n, role="output pmos replica sink"),
     }
     for side, stage in ((1, "input"), (2, "feedback")):
         devices[f"mpt{side}"] = replace(unit_p, fingers=TAIL_UNITS, role=f"{stage} pmos tail")
         devices[f"mnt{side}"] = replace(unit_n, fingers=FIXED_UNITS, role=f"{stage} nmos tail, fixed part")
         devices[f"mnc{side}"] = replace(unit_n, fingers=STEER_UNITS, role=f"{stage} nmos tail, cmfb part")
     for name, stage in (("1", "input"), ("2", "input"), ("3", "feedback"), ("4", "feedback")):
-        devices[f"mp{name}"] = replace(input_p, role=f"{stage} pair pmos")
-        devices[f"mn{name}"] = replace(input_n, role=f"{stage} pair nmos")
-    ratio_p = int(round(IQ / IREPLICA))
-    out_p = Device(P, FINGER, 1.0, out_p_fingers, role="output pmos")
-    out_n = Device(N, FINGER, out_n_length, 1, out_n_series, role="output nmos")
+        devices[f"mp{name}"] = replace(choice.input_p, role=f"{stage} pair pmos")
+        devices[f"mn{name}"] = replace(choice.input_n, role=f"{stage} pair nmos")
     float_units = int(round(ITAIL / 2 / IREPLICA))
-    for name, role in (("13", "output"), ("14", "output")):
-        devices[f"mp{name}"] = replace(out_p, role=f"{role} pmos")
-        devices[f"mn{name}"] = replace(out_n, role=f"{role} nmos")
+    for name in ("13", "14"):
+        devices[f"mp{name}"] = replace(choice.output_p, role="output pmos")
+        devices[f"mn{name}"] = replace(choice.output_n, role="output nmos")
     for name in ("11", "12"):
-        devices[f"mp{name}"] = Device(LVT, FINGER, 2.0, float_units, role="class-AB floating pmos")
+        devices[f"mp{name}"] = replace(choice.floating_p, role="class-AB floating pmos")
         devices[f"mn{name}"] = Device(N, FINGER, 2.0, float_units, role="class-AB floating nmos")
-    devices["mpr1"] = replace(out_p, fingers=out_p_fingers // ratio_p, role="replica of the output pmos")
-    devices["mpr2"] = Device(LVT, FINGER, 2.0, 1, role="replica of the floating pmos")
-    devices["mnr1"] = replace(out_n, series=out_n_series * ratio_p, role="replica of the output nmos")
+    ratio = int(round(IQ / IREPLICA))
+    devices["mnr1"] = replace(choice.output_n, series=choice.output_n.series * ratio,
+                              role="replica of the output nmos")
     devices["mnr2"] = Device(N, FINGER, 2.0, 1, role="replica of the floating nmos")
     pair = Device(P, RFB_W, RFB_L, role="pseudo-resistor")
     for name in ("mrp1", "mrp2", "mrn1", "mrn2"):
         devices[name] = replace(pair, role="feedback pseudo-resistor")
     for name in ("mcp1", "mcp2", "mcn1", "mcn2"):
         devices[name] = replace(pair, role="cmfb sense pseudo-resistor")
+    for name in ("mqp1", "mqp2", "mqn1", "mqn2"):
+        devices[name] = replace(pair, role="output gate pseudo-resistor")
     for name in ("msp", "msn", "mop", "mon"):
         devices[name] = Device(P, RFB_W, SWITCH_L, role="reset switch")
-    devices["mpi"] = Device(P, RFB_W, SWITCH_L, role="reset inverter")
-    devices["mni"] = Device(N, RFB_W, SWITCH_L, role="reset inverter")
+    for name in ("msqp", "msqn"):
+        devices[name] = Device(P, RFB_W, SWITCH_L, role="output gate preset switch")
+    for name, signal in (("mpi", "rst"), ("mpiq", "rstq")):
+        devices[name] = Device(P, RFB_W, SWITCH_L, role=f"{signal} inverter")
+        devices[name.replace("mp", "mn")] = Device(N, RFB_W, SWITCH_L, role=f"{signal} inverter")
     return devices
 
 
 def _bias_point(models, design, vdd):
-    """Reference diode and pmos bias diode."""
-    mnb, mnb2, mpb = design.device("mnb"), design.device("mnb2"), design.device("mpb")
+    """Reference diode, its cascode, and the pmos bias diode fed by the cascoded mirror."""
+    mnb, mnbk, mnb2, mnb2k = (design.device(name) for name in ("mnb", "mnbk", "mnb2", "mnb2k"))
     vb = 0.45
     for _ in range(3):
         vb = models.vgs(mnb, IREF, vb)
-    vsg = 0.7
+    top = vb + 0.4
+    for _ in range(3):
+        top = vb + models.vgs(mnbk, IREF, top - vb, vb)
+    vsg, cascode, current = 0.7, vb, IREF
     for _ in range(4):
-        current = models.current(mnb2, vb, vdd - vsg)
-        vsg = models.vgs(mpb, current, vsg)
+        current = models.current(mnb2, vb, cascode)
+        cascode = top - models.vgs(mnb2k, current, vdd - vsg - cascode, cascode)
+        vsg = models.vgs(design.device("mpb"), current, vsg)
     return vb, vsg
 
 
-def _replicas(models, design, vdd, vb, vsg_b):
-    """Floating-gate voltages of the class-AB control, from the two replica stacks."""
-    outer = inner = 0.0
-    abp = vdd - 1.4
+def bias_nodes(models, design, vdd):
+    """The reference's top node and the mirror's cascode node, for the design point and the margins."""
+    mnb, mnbk, mnb2, mnb2k = (design.device(name) for name in ("mnb", "mnbk", "mnb2", "mnb2k"))
+    vb, vsg = _bias_point(models, design, vdd)
+    top = vb + models.vgs(mnbk, IREF, 0.4, vb)
+    top = vb + models.vgs(mnbk, IREF, top - vb, vb)
+    cascode = vb
     for _ in range(4):
-        current = models.current(design.device("mnrs"), vb, abp)
-        outer = models.vgs(design.device("mpr1"), current, 0.7)
-        outer = models.vgs(design.device("mpr1"), current, outer)
-        inner = models.vgs(design.device("mpr2"), current, 0.6)
-        inner = models.vgs(design.device("mpr2"), current, inner)
-        abp = vdd - outer - inner
-    rp = vdd - outer
+        current = models.current(mnb2, vb, cascode)
+        cascode = top - models.vgs(mnb2k, current, vdd - vsg - cascode, cascode)
+    return {"ibias": top, "nb": vb, "nbk": cascode}
+
+
+def _level(models, design, vdd, vb, vsg_b):
+    """vcm and abp: a replica of the input nmos on a replica of its tail, whose VDS is the diode's
+    gate voltage less the follower's."""
+    vx, vt, vcm = 0.6, 0.2, 0.7
+    for _ in range(6):
+        current = models.current(design.device("mpva"), vsg_b, vdd - vx)
+        vx = models.vgs(design.device("mnva"), current, vx)
+        replica = models.current(design.device("mpv"), vsg_b, vdd - vcm)
+        follower = models.current(design.device("mnvt"), vb, vt) - 2 * replica
+        if follower <= 0:
+            raise SizingError(f"corner {models.corner.name}: the replica tail sinks less than the two replicas "
+                              "of the input nmos carry, so the level follower is off")
+        vt = vx - models.vgs(design.device("mnvb"), follower, vdd - vt, vt)
+        vcm = vt + models.vgs(design.device("mnv"), replica, vcm - vt, vt)
+    return {"vx": vx, "vt": vt, "vcm": vcm, "abp": vcm, "level_follower_a": follower, "level_replica_a": replica}
+
+
+def _replicas(models, design, vdd, vb, vsg_b):
+    """Floating nmos gate from the monticelli replica, and the level rq of the output pmos gates."""
     abn = 1.2
     for _ in range(4):
         current = models.current(design.device("mprs"), vsg_b, vdd - abn)
@@ -276,7 +350,11 @@ def _replicas(models, design, vdd, vb, vsg_b):
         inner = models.vgs(design.device("mnr2"), current, 0.6, outer)
         inner = models.vgs(design.device("mnr2"), current, inner, outer)
         abn = outer + inner
-    return {"abp": abp, "rp": rp, "abn": abn, "rn": outer}
+    rq = vdd - 0.8
+    for _ in range(4):
+        current = models.current(design.device("mnq"), vb, rq)
+        rq = vdd - models.vgs(design.device("mpq"), current, vdd - rq)
+    return {"abn": abn, "rn": outer, "rq": rq}
 
 
 def _p_side(models, design, tail, pair, gate, vdd, vsg_b, a):
@@ -301,6 +379,24 @@ def _n_side(models, design, fixed, steer, pair, gate, vb, vcmc, b):
     return current, source
 
 
+def _node_a(models, design, corner, half, abp, abn, b, top):
+    """Node A, where the floating pmos carries what the floating nmos leaves of the half-stage current."""
+    mp11, mn11 = design.device("mp11"), design.device("mn11")
+
+    def excess(node_a):
+        across = node_a - b
+        return models.current(mp11, node_a - abp, across) + models.current(mn11, abn - b, across, b) - half
+
+    low, high = b + 0.01, max(top, b + 0.02)
+    if excess(low) > 0:
+        raise SizingError(f"corner {corner.name}: the floating nmos alone carries more than the half-stage "
+                          f"current of {half * 1e9:.0f} nA, so node A has no level")
+    if excess(high) < 0:
+        raise SizingError(f"corner {corner.name}: the floating pair cannot carry the half-stage current of "
+                          f"{half * 1e9:.0f} nA below the pmos sources")
+    return _solve(excess, low, high, f"node A at {corner.name}")
+
+
 SETTLE_STEPS = 12
 SETTLED = 1e-5
 
@@ -308,12 +404,15 @@ SETTLED = 1e-5
 def operate(models, design, corner):
     """Node voltages and every device's bias at one corner, from the tables."""
     vdd = corner.vdd
-    vcm = vdd / 2
     vb, vsg_b = _bias_point(models, design, vdd)
-    nodes = {"ibias": vb, "vbp": vdd - vsg_b, "vcm": vcm, "vdd": vdd}
+    nodes = {"vbp": vdd - vsg_b, "vdd": vdd}
+    nodes.update(bias_nodes(models, design, vdd))
+    level = _level(models, design, vdd, vb, vsg_b)
+    nodes.update({key: level[key] for key in ("vx", "vt", "vcm", "abp")})
     nodes.update(_replicas(models, design, vdd, vb, vsg_b))
+    vcm, abp, abn, rq = nodes["vcm"], nodes["abp"], nodes["abn"], nodes["rq"]
     out = vcm
-    a, b = vdd - 0.8, 0.55
+    a, b = vcm + 0.3, 0.55
     vcmc = vb
     previous = None
     for step in range(SETTLE_STEPS):
@@ -358,20 +457,10 @@ def operate(models, design, corner):
         vsg_sense = models.vgs(design.device("mpc1"), diode, spc - vcmc, vdd - spc)
         out = spc - vsg_sense
 
-        half = pushed / 2
-        abp, abn = nodes["abp"], nodes["abn"]
-
-        def floating(quiescent):
-            vsg13 = models.vgs(design.device("mp13"), quiescent, vdd - out)
-            vgs13 = models.vgs(design.device("mn13"), quiescent, out)
-            node_a, node_b = vdd - vsg13, vgs13
-            across = node_a - node_b
-            return (models.current(design.device("mp11"), node_a - abp, across)
-                    + models.current(design.device("mn11"), abn - node_b, across, node_b) - half)
-
-        quiescent = _solve(floating, 2e-10, 2e-6, f"the output quiescent current at {corner.name}")
-        a = vdd - models.vgs(design.device("mp13"), quiescent, vdd - out)
+        # the output pmos carries what its gate level rq gives it, and the nmos matches it through b
+        quiescent = models.current(design.device("mp13"), vdd - rq, vdd - out)
         b = models.vgs(design.device("mn13"), quiescent, out)
+        a = _node_a(models, design, corner, pushed / 2, abp, abn, b, min(spi, spf) - 0.01)
         state = (out, a, b, spi, spf, sni, snf)
         if previous is not None and max(abs(x - y) for x, y in zip(state, previous)) < SETTLED:
             break
@@ -380,10 +469,16 @@ def operate(models, design, corner):
         raise SizingError(f"corner {corner.name}: the operating point did not settle in {SETTLE_STEPS} steps")
 
     nodes.update({"spi": spi, "spf": spf, "sni": sni, "snf": snf, "a": a, "b": b, "out": out,
-                  "cmc": vcmc, "spc": spc})
+                  "cmc": vcmc, "spc": spc, "qp": rq})
+    vx, vt = nodes["vx"], nodes["vt"]
     # source-referred magnitudes: vgs, vds, vsb
     bias = {
-        "mnb": (vb, vb, 0), "mnb2": (vb, nodes["vbp"], 0), "mpb": (vsg_b, vsg_b, 0),
+        "mnb": (vb, vb, 0), "mnbk": (nodes["ibias"] - vb, nodes["ibias"] - vb, vb),
+        "mnb2": (vb, nodes["nbk"], 0), "mnb2k": (nodes["ibias"] - nodes["nbk"], nodes["vbp"] - nodes["nbk"], nodes["nbk"]),
+        "mpb": (vsg_b, vsg_b, 0),
+        "mpva": (vsg_b, vdd - vx, 0), "mnva": (vx, vx, 0), "mnvb": (vx - vt, vdd - vt, vt),
+        "mnvt": (vb, vt, 0), "mpv": (vsg_b, vdd - vcm, 0), "mnv": (vcm - vt, vcm - vt, vt),
+        "mpa": (vsg_b, vdd - abp, 0), "mna": (abp - vt, abp - vt, vt),
         "mpt1": (vsg_b, vdd - spi, 0), "mpt2": (vsg_b, vdd - spf, 0),
         "mp1": (spi - vcm, spi - a, vdd - spi), "mp2": (spi - vcm, spi - a, vdd - spi),
         "mp3": (spf - out, spf - a, vdd - spf), "mp4": (spf - out, spf - a, vdd - spf),
@@ -392,10 +487,10 @@ def operate(models, design, corner):
         "mnt1": (vb, sni, 0), "mnc1": (vcmc, sni, 0), "mnt2": (vb, snf, 0), "mnc2": (vcmc, snf, 0),
         "mp11": (a - abp, a - b, 0), "mp12": (a - abp, a - b, 0),
         "mn11": (abn - b, a - b, b), "mn12": (abn - b, a - b, b),
-        "mpr1": (vdd - nodes["rp"], vdd - nodes["rp"], 0), "mpr2": (nodes["rp"] - abp, nodes["rp"] - abp, 0),
-        "mnrs": (vb, abp, 0), "mnr1": (nodes["rn"], nodes["rn"], 0),
-        "mnr2": (abn - nodes["rn"], abn - nodes["rn"], nodes["rn"]), "mprs": (vsg_b, vdd - abn, 0),
-        "mp13": (vdd - a, vdd - out, 0), "mp14": (vdd - a, vdd - out, 0),
+        "mnr1": (nodes["rn"], nodes["rn"], 0), "mnr2": (abn - nodes["rn"], abn - nodes["rn"], nodes["rn"]),
+        "mprs": (vsg_b, vdd - abn, 0),
+        "mpq": (vdd - rq, vdd - rq, 0), "mnq": (vb, rq, 0),
+        "mp13": (vdd - rq, vdd - out, 0), "mp14": (vdd - rq, vdd - out, 0),
         "mn13": (b, out, 0), "mn14": (b, out, 0),
         "mptc": (vsg_b, vdd - spc, 0), "mpc1": (spc - out, spc - vcmc, vdd - spc),
         "mpc2": (spc - vcm, spc, vdd - spc), "mncd": (vcmc, vcmc, 0),
@@ -416,24 +511,34 @@ CONDITIONS = (
     ("nmos tail", ("mnt1", "mnt2")),
 )
 
-# devices outside the five conditions that must also keep 3 kT/q, diodes excepted
-OTHERS = ("mnb2", "mnrs", "mprs", "mp13", "mn13", "mptc", "mpc1", "mpc2")
+# the feedback pair's gates sit at the output common mode, which the cmfb's offset moves either way:
+# each entry is a device and the sign of its VDS change when that level rises
+SHIFTED = (
+    ("feedback pmos tail, output common mode high", "mpt2", -1),
+    ("feedback pmos, output common mode low", "mp3", -1),
+    ("feedback nmos, output common mode high", "mn3", -1),
+    ("feedback nmos tail, output common mode low", "mnt2", -1),
+)
+
+# devices outside the stack that must also keep their VDS, diodes excepted
+OTHERS = ("mnb2", "mnb2k", "mprs", "mpva", "mnvb", "mnvt", "mpv", "mpa", "mnq", "mp13", "mn13", "mptc", "mpc1", "mpc2")
 
 
-def margins(point, corner):
-    """VDS beyond 3 kT/q of each condition and of each other device, in volts."""
-    floor = 3 * corner.thermal
+def margins(point, corner, offset=CMFB_OFFSET):
+    """Least VDS of each condition and of each other device, in volts."""
     devices = point["devices"]
     found = {}
     for name, members in CONDITIONS:
-        found[name] = min(devices[member]["vds"] for member in members) - floor
+        found[name] = min(devices[member]["vds"] for member in members)
+    for name, member, sign in SHIFTED:
+        found[name] = devices[member]["vds"] + sign * offset
     for name in OTHERS:
-        found[name] = devices[name]["vds"] - floor
+        found[name] = devices[name]["vds"]
     return found
 
 
-def check_headroom(table):
-    """Refuse a sizing with a negative margin; table maps corner name to its margins."""
+def check_headroom(table, floor=HEADROOM):
+    """Refuse a sizing with a VDS under the floor; table maps corner name to its margins."""
     worst = None
     for corner, values in table.items():
         for name, margin in values.items():
@@ -442,8 +547,9 @@ def check_headroom(table):
     if worst is None:
         raise SizingError("no headroom margins to check")
     corner, name, margin = worst
-    if margin < 0:
-        raise SizingError(f"headroom: {name} misses 3 kT/q at {corner} by {-margin * 1000:.1f} mV")
+    if margin < floor:
+        raise SizingError(f"headroom: {name} keeps {margin:.3f} V at {corner}, {(floor - margin) * 1000:.1f} mV "
+                          f"under {floor:g} V")
     return worst
 
 
@@ -465,6 +571,27 @@ def mim_unit():
         raise SizingError(f"{path} does not give sw_cap_mim_ca and sw_cap_mim_dw")
     side = MIM_UNIT + values["sw_cap_mim_dw"] * 1e6
     return values["sw_cap_mim_ca"] * side * side
+
+
+def kit_mismatch(model):
+    """Threshold mismatch coefficient of one device model (V um), from the kit's global model parameters."""
+    path = kit.kit_root() / "libs.tech" / "combined" / "continuous" / "models_global.spice"
+    if not path.is_file():
+        raise SizingError(f"the kit's global model parameters are missing: {path}")
+    name = f"sw_mm_vth0_sky130_fd_pr__{model}"
+    for line in path.read_text().splitlines():
+        words = line.replace("=", " = ").split()
+        if len(words) >= 4 and words[0] == "+" and words[1] == name and words[2] == "=":
+            try:
+                return float(words[3])
+            except ValueError:
+                raise SizingError(f"{path}: cannot read {name} from {line!r}") from None
+    raise SizingError(f"{path} does not give {name}")
+
+
+def pair_mismatch(device):
+    """Standard deviation of the threshold difference of two such devices, V; every finger and unit has its own."""
+    return math.sqrt(2) * kit_mismatch(device.model) / math.sqrt(device.w * device.l * device.fingers * device.series)
 
 
 def rfb_conductance(corner, folder):
@@ -514,6 +641,12 @@ def flicker_corner(point):
     return 10 ** _solve(excess, -3, 6, "the flicker corner")
 
 
+def gate_share(point, caps, unit):
+    """Share of node A's signal that Cq passes to the output pmos gate, against Cv and the gate."""
+    cq, cv = caps["cqp"] * unit, caps["cvp"] * unit
+    return cq / (cq + cv + point["devices"]["mp13"]["cgg"])
+
+
 def response(point, caps, unit):
     """Loop and closed-loop figures of one corner from a two-pole model with the Miller zero."""
     devices = point["devices"]
@@ -521,13 +654,17 @@ def response(point, caps, unit):
     gm_in = devices["mp1"]["gm"] + devices["mn1"]["gm"]
     gm_fb = devices["mp3"]["gm"] + devices["mn3"]["gm"]
     g1 = sum(devices[name]["gds"] for name in ("mp1", "mp4", "mn1", "mn4"))
-    gm_out = devices["mp13"]["gm"] + devices["mn13"]["gm"]
+    # above the quasi-floating gate's corner the output pmos follows node A through Cq
+    share = gate_share(point, caps, unit)
+    gm_out = devices["mp13"]["gm"] * share + devices["mn13"]["gm"]
     g_out = devices["mp13"]["gds"] + devices["mn13"]["gds"]
     cp = devices["mp3"]["cgg"] + devices["mn3"]["cgg"]
     ct = cfb + 2 * cd + cp
     beta = cfb / ct
-    # the floating pair's gates are held, so its channels load the output gates too
-    c_node = sum(devices[name]["cgg"] for name in ("mp13", "mn13", "mp11", "mn11"))
+    # the floating pair's gates are held, so its channels load the first-stage node too
+    cq = caps["cqp"] * unit
+    c_gate = caps["cvp"] * unit + devices["mp13"]["cgg"]
+    c_node = sum(devices[name]["cgg"] for name in ("mn13", "mp11", "mn11")) + cq * c_gate / (cq + c_gate)
     c_load = LOAD + caps["cmp"] * unit + cfb * (ct - cfb) / ct
     second = gm_out / g_out
     dominant = g1 / (2 * math.pi * cc * (1 + second))
@@ -555,11 +692,36 @@ def response(point, caps, unit):
         raise SizingError("the loop gain does not cross unity below 10 MHz")
     unity = float(grid[crossing[0]])
     margin = 180 + math.degrees(np.angle(loop(unity)))
-    return {"gm_in": gm_in, "gm_fb": gm_fb, "cp": cp, "ct": ct, "beta": beta,
+    return {"gm_in": gm_in, "gm_fb": gm_fb, "cp": cp, "ct": ct, "beta": beta, "g1": g1, "gm_out": gm_out,
+            "c_node": c_node, "share": share,
             "open_loop_db": 20 * math.log10(abs(loop(20.0)) / beta * gm_in / gm_fb),
             "loop_db": 20 * math.log10(abs(loop(20.0))), "gain_db": 20 * math.log10(reference),
             "bw_hz": bandwidth, "unity_hz": unity, "pm_deg": margin, "pole_hz": pole, "zero_hz": zero,
             "dominant_hz": dominant}
+
+
+def output_psrr_db(point, caps, unit, figures, gm_step, frequency=PSRR_FREQUENCY):
+    """A bound on the PSRR that a threshold difference between the output pmos leaves, at one frequency.
+
+    gm_step is the difference of the two devices' gm that the threshold difference makes. The
+    supply moves both output pmos by the share of it that does not reach their gates, the gm
+    difference turns that into a differential current at the outputs, and the loop refers it to
+    the input as that current times the first-stage node's admittance over Gm_in and gm_out. The
+    output nmos, which carry the pmos currents and so differ by as much, cancel most of that
+    current, and the common-mode loop moves the gates with the supply; the bound leaves both out.
+    """
+    mp13 = point["devices"]["mp13"]
+    to_supply = (caps["cvp"] * unit + mp13["cgg"]) / (caps["cqp"] * unit + caps["cvp"] * unit + mp13["cgg"])
+    current = abs(gm_step) * (1 - to_supply)
+    node = abs(complex(figures["g1"], 2 * math.pi * frequency * (figures["c_node"] + caps["ccp"] * unit)))
+    referred = current * node / (figures["gm_in"] * figures["gm_out"])
+    return -20 * math.log10(referred), to_supply
+
+
+def gate_corner_hz(point, caps, unit, conductance):
+    """High-pass corner of the quasi-floating gate: its pseudo-resistor and switch against Cq, Cv and the gate."""
+    c_gate = (caps["cqp"] + caps["cvp"]) * unit + point["devices"]["mp13"]["cgg"]
+    return conductance / (2 * math.pi * c_gate)
 
 
 def tail_cmrr_db(point):
@@ -572,10 +734,13 @@ def tail_cmrr_db(point):
     return -20 * math.log10(error)
 
 
+# branches that draw from vdd besides the output stage and the reference itself
+SUPPLIED = ("mnb2", "mpt1", "mpt2", "mprs", "mptc", "mpva", "mpv", "mpa", "mnvb", "mnq")
+
+
 def supply_current(point):
     devices = point["devices"]
-    return IREF + sum(devices[name]["id"] for name in ("mnb2", "mpt1", "mpt2", "mnrs", "mprs", "mptc")) \
-        + 2 * point["quiescent"]
+    return IREF + sum(devices[name]["id"] for name in SUPPLIED) + 2 * point["quiescent"]
 
 
 def nef(noise_uvrms, current, corner):
@@ -584,38 +749,19 @@ def nef(noise_uvrms, current, corner):
     return noise_uvrms * 1e-6 * math.sqrt(2 * current / (math.pi * thermal * kt4 * (BAND[1] - BAND[0])))
 
 
-# candidate input and output devices of the headroom search: (fingers, series) at L = 20 um for the
-# pairs, fingers of 5/1 um for the output pmos, (L, series) of one 5 um finger for the output nmos
-PAIR_P = ((3, 1), (4, 1), (5, 1), (6, 1), (7, 1), (8, 1), (10, 1), (12, 1))
-PAIR_N = ((1, 4), (1, 3), (1, 2), (2, 3), (1, 1), (3, 2), (2, 1))
-OUTPUT_P = (4, 8)
-OUTPUT_N = ((8.0, 1), (10.0, 1), (20.0, 1))
-MAX_SCALE = 4
-# the longest stack that the stack table holds
-MAX_SERIES = 6
+# candidates of the search: (fingers, L) of 5 um fingers; nmos pair fingers are multiples of six so
+# that one sixth of them is the vcm replica at the pair's current density
+PAIR_P = ((8, 20.0), (12, 20.0), (16, 20.0), (24, 20.0), (8, 8.0), (12, 8.0), (16, 8.0), (24, 8.0))
+PAIR_N = ((6, 20.0), (12, 20.0), (18, 20.0), (24, 20.0), (12, 8.0), (18, 8.0), (24, 8.0))
+FLOATING_P = ((4, 1.0), (6, 1.0), (8, 1.0), (12, 1.0), (4, 2.0), (6, 2.0), (8, 2.0), (12, 2.0), (16, 2.0))
+# the output nmos as one 5/20 finger or two in series, the output pmos as four 5/1 fingers
+OUTPUT_N_SERIES = (1, 2)
+OUTPUT_P = Device(P, FINGER, 1.0, 4)
+# the level follower, deep in weak inversion, whose gate voltage sets the nmos tails' VDS
+FOLLOWER = Device(N, FINGER, 1.0, 16)
 
-# margin beyond 3 kT/q that the search keeps for the model and table errors, V
+# VDS beyond the floor that the search keeps for the model and table errors, V
 HEADROOM_SPARE = 0.025
-
-
-def _pair_vsg(models, device, vdd):
-    """VSG (or VGS) of a pair device at half its tail current, with its source above its bulk."""
-    vcm = vdd / 2
-    value = 0.5
-    for _ in range(4):
-        value = models.vgs(device, ITAIL / 2, 0.15, max(vcm - value, 0) if device.model == N
-                           else max(vdd - vcm - value, 0))
-    return value
-
-
-def _pair(model, fingers, series, scale=1):
-    return Device(model, FINGER, LONG, fingers * scale, series * scale)
-
-
-def _pair_terms(models, device, vdd):
-    vsg = _pair_vsg(models, device, vdd)
-    vsb = max(vdd / 2 - vsg, 0)
-    return models.small(device, vsg, 0.15, vsb)
 
 
 def _pair_noise(p, n):
@@ -625,112 +771,163 @@ def _pair_noise(p, n):
     return _integrate(psd) * 1e6
 
 
+def unit_length(models_by_corner, corners):
+    """The shortest pmos unit whose tail current moves over the supply range within its share of the steering.
+
+    Returns the length and, for each process and temperature, the tail's change in A.
+    """
+    steering = STEER_UNITS * IREF
+    supplies = sorted({corner.vdd for corner in corners})
+    low, high = supplies[0], supplies[-1]
+    for length in PMOS_UNIT_LENGTHS:
+        unit_n = Device(N, FINGER, 4.0)
+        design = Design({"mnb": unit_n, "mnbk": replace(unit_n, fingers=CASCODE_UNITS), "mnb2": unit_n,
+                         "mnb2k": unit_n, "mpb": Device(P, FINGER, length),
+                         "mpt1": Device(P, FINGER, length, TAIL_UNITS)})
+        changes = {}
+        for corner in corners:
+            key = (corner.process, corner.temp)
+            if key in changes:
+                continue
+            models = models_by_corner[corner.name]
+            currents = []
+            for vdd in (low, high):
+                # the pmos sources sit about 0.25 V under vdd at the lowest supply and follow vcm above it
+                vb, vsg_b = _bias_point(models, design, vdd)
+                currents.append(models.current(design.device("mpt1"), vsg_b, 0.25 + vdd - low))
+            changes[key] = currents[1] - currents[0]
+        if max(changes.values()) <= SUPPLY_SHARE * steering:
+            return length, changes
+    raise SizingError(f"no pmos unit length of {', '.join(f'{value:g}' for value in PMOS_UNIT_LENGTHS)} um keeps "
+                      f"the tail's change over the supply within {SUPPLY_SHARE * steering * 1e9:.1f} nA")
+
+
 def choose_devices(models_by_corner, corners):
-    """Input and output devices: within the headroom spare, the least pair area that meets the noise budget."""
-    def each(device, value):
-        return [value(models_by_corner[corner.name], device, corner) for corner in corners]
+    """Pair, floating and output devices: the least pair area that meets the noise budget and keeps the
+    headroom floor and its spare at every corner."""
+    length, changes = unit_length(models_by_corner, corners)
+    floor = HEADROOM + HEADROOM_SPARE
 
-    vsg1 = {key: each(_pair(LVT, *key), lambda m, d, c: _pair_vsg(m, d, c.vdd)) for key in PAIR_P}
-    vgs1 = {key: each(_pair(N, *key), lambda m, d, c: _pair_vsg(m, d, c.vdd)) for key in PAIR_N}
-    vsg13 = {key: each(Device(P, FINGER, 1.0, key), lambda m, d, c: m.vgs(d, IQ, c.vdd / 2)) for key in OUTPUT_P}
-    vgs13 = {key: each(Device(N, FINGER, key[0], 1, key[1]), lambda m, d, c: m.vgs(d, IQ, c.vdd / 2))
-             for key in OUTPUT_N}
-    scales = range(1, MAX_SCALE + 1)
-    terms_p = {(key, scale): each(_pair(LVT, *key, scale), lambda m, d, c: _pair_terms(m, d, c.vdd))
-               for key in PAIR_P for scale in scales if key[1] * scale <= MAX_SERIES}
-    terms_n = {(key, scale): each(_pair(N, *key, scale), lambda m, d, c: _pair_terms(m, d, c.vdd))
-               for key in PAIR_N for scale in scales if key[1] * scale <= MAX_SERIES}
+    def devices_for(pair_p, pair_n, floating, series):
+        return Choice(Device(LVT, FINGER, pair_p[1], pair_p[0]), Device(N, FINGER, pair_n[1], pair_n[0]),
+                      Device(LVT, FINGER, floating[1], floating[0]), OUTPUT_P,
+                      Device(N, FINGER, LONG, 1, series), FOLLOWER, length)
 
-    def window(pair_p, pair_n, out_p, out_n):
-        worst = math.inf
-        for index, corner in enumerate(corners):
-            vdd, vcm = corner.vdd, corner.vdd / 2
-            s1, g1 = vsg1[pair_p][index], vgs1[pair_n][index]
-            s13, g13 = vsg13[out_p][index], vgs13[out_n][index]
-            conditions = (vdd - vcm - s1, s1 + s13 - vcm, vdd - s13 - g13, g13 + g1 - vcm, vcm - g1)
-            worst = min(worst, min(conditions) - 3 * corner.thermal)
-        return worst
+    # the level and replica nodes of each corner, which depend on the nmos pair and the output nmos only
+    levels = {}
+    for pair_n in PAIR_N:
+        for series in OUTPUT_N_SERIES:
+            design = Design(_unit_devices(devices_for(PAIR_P[0], pair_n, FLOATING_P[0], series)))
+            rows = []
+            for corner in corners:
+                models = models_by_corner[corner.name]
+                vb, vsg_b = _bias_point(models, design, corner.vdd)
+                level = _level(models, design, corner.vdd, vb, vsg_b)
+                level.update(_replicas(models, design, corner.vdd, vb, vsg_b))
+                quiescent = models.current(OUTPUT_P, corner.vdd - level["rq"], corner.vdd - level["vcm"])
+                level["b"] = models.vgs(design.device("mn13"), quiescent, level["vcm"])
+                rows.append(level)
+            levels[pair_n, series] = rows
+
+    def pmos_source(pair_p, index, vcm):
+        models, corner = models_by_corner[corners[index].name], corners[index]
+        device = Device(LVT, FINGER, pair_p[1], pair_p[0])
+        vsg = 0.5
+        for _ in range(4):
+            vsg = models.vgs(device, ITAIL / 2, 0.2, max(corner.vdd - vcm - vsg, 0))
+        return vcm + vsg
+
+    # node A of each corner, which depends on the floating pmos, the nmos pair and the output nmos only
+    nodes_a = {}
+    for (pair_n, series), rows in levels.items():
+        for floating in FLOATING_P:
+            design = Design(_unit_devices(devices_for(PAIR_P[0], pair_n, floating, series)))
+            found = []
+            for corner, row in zip(corners, rows):
+                try:
+                    found.append(_node_a(models_by_corner[corner.name], design, corner, ITAIL, row["abp"],
+                                         row["abn"], row["b"], corner.vdd))
+                except SizingError:
+                    found.append(None)
+            nodes_a[pair_n, series, floating] = found
 
     best = None
     widest = None
     for pair_p in PAIR_P:
         for pair_n in PAIR_N:
-            found = max((window(pair_p, pair_n, out_p, out_n), out_p, out_n)
-                        for out_p in OUTPUT_P for out_n in OUTPUT_N)
-            if widest is None or found[0] > widest[0]:
-                widest = found
-            if found[0] < HEADROOM_SPARE:
+            p, n = Device(LVT, FINGER, pair_p[1], pair_p[0]), Device(N, FINGER, pair_n[1], pair_n[0])
+            noise = 0.0
+            for corner in corners:
+                models = models_by_corner[corner.name]
+                p_terms = models.small(p, models.vgs(p, ITAIL / 2, 0.2, 0.3), 0.2, 0.3)
+                n_terms = models.small(n, models.vgs(n, ITAIL / 2, 0.2, 0.2), 0.2, 0.2)
+                noise = max(noise, _pair_noise(p_terms, n_terms))
+            if noise > BUDGET["gm_in"]:
                 continue
-            for scale_p in scales:
-                for scale_n in scales:
-                    if (pair_p, scale_p) not in terms_p or (pair_n, scale_n) not in terms_n:
+            for series in OUTPUT_N_SERIES:
+                rows = levels[pair_n, series]
+                sources = [pmos_source(pair_p, index, row["vcm"]) for index, row in enumerate(rows)]
+                fixed = min(min(corner.vdd - source, row["vt"], row["b"] - row["vt"])
+                            for corner, source, row in zip(corners, sources, rows))
+                for floating in FLOATING_P:
+                    least = fixed
+                    for a, source, row in zip(nodes_a[pair_n, series, floating], sources, rows):
+                        least = -1.0 if a is None else min(least, source - a, a - row["b"])
+                    if widest is None or least > widest[0]:
+                        widest = (least, pair_p, pair_n, floating, series)
+                    if least < floor:
                         continue
-                    noise = max(_pair_noise(terms_p[pair_p, scale_p][index], terms_n[pair_n, scale_n][index])
-                                for index in range(len(corners)))
-                    if noise > BUDGET["gm_in"]:
-                        continue
-                    p, n = _pair(LVT, *pair_p, scale_p), _pair(N, *pair_n, scale_n)
-                    key = (p.area + n.area, -found[0])
+                    key = (p.area + n.area, -least)
                     if best is None or key < best[0]:
-                        best = (key, found, p, n, noise)
+                        best = (key, least, devices_for(pair_p, pair_n, floating, series), noise)
     if best is None:
-        raise SizingError(f"no input pair keeps {HEADROOM_SPARE * 1000:.0f} mV beyond 3 kT/q at every corner "
-                          f"and its noise within {BUDGET['gm_in']} uVrms; the widest window is "
-                          f"{widest[0] * 1000:.1f} mV beyond 3 kT/q")
-    _, (spare, out_p, out_n), p, n, noise = best
-    return {"window_v": spare, "input_p": p, "input_n": n, "pair_noise_uvrms": noise,
-            "output_p": out_p, "output_n": out_n}
+        raise SizingError(f"no pair keeps {floor:g} V of VDS in the quick model at every corner with its noise "
+                          f"within {BUDGET['gm_in']} uVrms; the widest keeps {widest[0]:.3f} V")
+    _, least, choice, noise = best
+    return {"window_v": least, "choice": choice, "pair_noise_uvrms": noise, "supply_change_a": changes}
 
 
-def _capacitors(cfb, cd, cc, sense):
+def _capacitors(cfb, cd, cc, sense, cq, cv):
     return {"cfbp": cfb, "cfbn": cfb, "cdp": (cd + 1) // 2, "cdn": cd // 2, "ccp": cc, "ccn": cc,
-            "cmp": sense, "cmn": sense}
+            "cmp": sense, "cmn": sense, "cqp": cq, "cqn": cq, "cvp": cv, "cvn": cv}
 
 
 SENSE_UNITS = 2
 TARGET_GAIN = 100.0
+# the bound on the PSRR term of the output pmos must meet the PSRR row with their threshold
+# difference at this many standard deviations of the kit's mismatch model
+PSRR_SIGMAS = 3.0
+# output pmos lengths, tried shortest first until the PSRR term holds
+OUTPUT_P_LENGTHS = (1.0, 2.0, 4.0)
+MAX_UNITS = 60
 
 
-def size(limits=LIMITS, folder=lookup.TABLES, log=None):
-    """The design point: devices, capacitors and predictions at every corner of the limits file."""
-    corners, rows = read_limits(limits)
-    models = {corner.name: Models(corner, folder) for corner in corners}
-    unit = mim_unit()
-    chosen = choose_devices(models, corners)
-    design = Design(_unit_devices(chosen["input_p"], chosen["input_n"], chosen["output_p"], *chosen["output_n"]))
-    points = {corner.name: operate(models[corner.name], design, corner) for corner in corners}
-    table = {corner.name: margins(points[corner.name], corner) for corner in corners}
-    check_headroom(table)
+def _gate_capacitors(points, unit, cv):
+    """The least Cq that passes CQ_SHARE of node A to the output pmos gate at every corner."""
+    for cq in range(1, MAX_UNITS + 1):
+        caps = {"cqp": cq, "cvp": cv}
+        if min(gate_share(point, caps, unit) for point in points.values()) >= CQ_SHARE:
+            return cq
+    raise SizingError(f"no Cq up to {MAX_UNITS} units passes {CQ_SHARE:g} of node A to the output pmos gate "
+                      f"beside {cv} units of Cv")
 
-    # feedback capacitance from the Rfb noise at the hottest corner, then Cfb from the gain
-    conductance = {corner.name: rfb_conductance(corner, folder) for corner in corners}
-    band = (1 / BAND[0] - 1 / BAND[1]) / (4 * math.pi ** 2)
-    ct_min = max(math.sqrt(2 * 4 * BOLTZMANN * (corner.temp + 273.15) * conductance[corner.name] * band)
-                 / (BUDGET["rfb"] * 1e-6) for corner in corners)
-    cfb = math.ceil(ct_min / TARGET_GAIN / unit)
-    while max(conductance.values()) / (2 * math.pi * cfb * unit) > FC_LOW_MAX:
-        cfb += 1
-    typical = points["tt_37c_1v80"]["devices"]
-    cp = typical["mp3"]["cgg"] + typical["mn3"]["cgg"]
+
+def _feedback_capacitors(points, corners, rows, unit, cfb, cp, cq, cv):
+    """Cc, the least that gives the phase margin at every corner, and the Cd that centres the gains."""
     cd = max(2, round(((TARGET_GAIN - 1) * cfb * unit - cp) / (2 * unit)))
-
-    # the least Miller capacitance that gives the phase margin at every corner
     cc = None
-    for units in range(1, 61):
-        caps = _capacitors(cfb, cd, units, SENSE_UNITS)
-        figures = [response(points[corner.name], caps, unit) for corner in corners]
-        if min(figure["pm_deg"] for figure in figures) >= PM_MIN_DEG:
+    for units in range(1, MAX_UNITS + 1):
+        caps = _capacitors(cfb, cd, units, SENSE_UNITS, cq, cv)
+        if min(response(points[corner.name], caps, unit)["pm_deg"] for corner in corners) >= PM_MIN_DEG:
             cc = units
             break
     if cc is None:
-        raise SizingError(f"no Miller capacitor up to 60 units gives {PM_MIN_DEG:g} degrees at every corner")
-
-    # the Cd count that centres the corner gains in the window
+        raise SizingError(f"no Miller capacitor up to {MAX_UNITS} units gives {PM_MIN_DEG:g} degrees at every corner")
     low, high = rows["gain_db"]["min"], rows["gain_db"]["max"]
     centre = (low + high) / 2
     best = None
     for units in range(max(2, cd - 40), cd + 41):
-        caps = _capacitors(cfb, units, cc, SENSE_UNITS)
+        caps = _capacitors(cfb, units, cc, SENSE_UNITS, cq, cv)
         gains = [response(points[corner.name], caps, unit)["gain_db"] for corner in corners]
         error = max(abs(min(gains) - centre), abs(max(gains) - centre))
         if best is None or error < best[0] - 1e-12:
@@ -739,7 +936,63 @@ def size(limits=LIMITS, folder=lookup.TABLES, log=None):
     if gain_low < low + GAIN_SPARE_DB or gain_high > high - GAIN_SPARE_DB:
         raise SizingError(f"the gain spans {gain_low:.2f} dB to {gain_high:.2f} dB over the corners, "
                           f"which leaves less than {GAIN_SPARE_DB} dB inside {low:g} dB to {high:g} dB")
-    caps = _capacitors(cfb, cd, cc, SENSE_UNITS)
+    return _capacitors(cfb, cd, cc, SENSE_UNITS, cq, cv)
+
+
+def _gm_steps(models, points, design, corners):
+    """Difference of the output pmos gm that OUTPUT_OFFSET of threshold makes, at every corner."""
+    steps = {}
+    for corner in corners:
+        device = points[corner.name]["devices"]["mp13"]
+        shifted = models[corner.name].small(design.device("mp13"), device["vgs"] + OUTPUT_OFFSET, device["vds"])
+        steps[corner.name] = shifted["gm"] - device["gm"]
+    return steps
+
+
+def _output_stage(models, corners, rows, unit, conductance, chosen):
+    """Output pmos length, Cq, Cc, Cd and, only where the PSRR term needs one, Cv: the shortest output pmos
+    whose PSRR term meets the PSRR row at PSRR_SIGMAS of its threshold difference, at every corner."""
+    band = (1 / BAND[0] - 1 / BAND[1]) / (4 * math.pi ** 2)
+    ct_min = max(math.sqrt(2 * 4 * BOLTZMANN * (corner.temp + 273.15) * conductance[corner.name] * band)
+                 / (BUDGET["rfb"] * 1e-6) for corner in corners)
+    cfb = math.ceil(ct_min / TARGET_GAIN / unit)
+    while max(conductance.values()) / (2 * math.pi * cfb * unit) > FC_LOW_MAX:
+        cfb += 1
+    floor = rows["psrr_db"]["min"] if "psrr_db" in rows else None
+    tried = []
+    for length, cv in [(length, 0) for length in OUTPUT_P_LENGTHS] + \
+            [(OUTPUT_P_LENGTHS[-1], units) for units in range(1, MAX_UNITS + 1)]:
+        choice = replace(chosen["choice"], output_p=replace(OUTPUT_P, l=length))
+        design = Design(_unit_devices(choice))
+        points = {corner.name: operate(models[corner.name], design, corner) for corner in corners}
+        typical = points["tt_37c_1v80"]["devices"]
+        cp = typical["mp3"]["cgg"] + typical["mn3"]["cgg"]
+        steps = _gm_steps(models, points, design, corners)
+        cq = _gate_capacitors(points, unit, cv)
+        caps = _feedback_capacitors(points, corners, rows, unit, cfb, cp, cq, cv)
+        psrr = {corner.name: output_psrr_db(points[corner.name], caps, unit,
+                                            response(points[corner.name], caps, unit), steps[corner.name])
+                for corner in corners}
+        spread = PSRR_SIGMAS * pair_mismatch(design.device("mp13")) / OUTPUT_OFFSET
+        worst = min(value for value, _ in psrr.values()) - 20 * math.log10(spread)
+        tried.append(f"{length:g} um with {cv} units of Cv: {worst:.1f} dB")
+        if floor is None or worst >= floor:
+            return design, points, caps, psrr, worst
+    raise SizingError(f"the output pmos PSRR term at {PSRR_SIGMAS:g} sigma stays under {floor:g} dB: "
+                      + "; ".join(tried[:len(OUTPUT_P_LENGTHS) + 1]))
+
+
+def size(limits=LIMITS, folder=lookup.TABLES, log=None):
+    """The design point: devices, capacitors and predictions at every corner of the limits file."""
+    corners, rows = read_limits(limits)
+    models = {corner.name: Models(corner, folder) for corner in corners}
+    unit = mim_unit()
+    chosen = choose_devices(models, corners)
+    conductance = {corner.name: rfb_conductance(corner, folder) for corner in corners}
+    design, points, caps, psrr, psrr_spread = _output_stage(models, corners, rows, unit, conductance, chosen)
+    table = {corner.name: margins(points[corner.name], corner) for corner in corners}
+    check_headroom(table)
+    cfb = caps["cfbp"]
 
     # predictions at every corner
     quarter_p = replace(design.device("mp1"), l=design.device("mp1").l / 2,
@@ -760,10 +1013,13 @@ def size(limits=LIMITS, folder=lookup.TABLES, log=None):
             "noise_quarter_uvrms": _integrate(sum(faulted.values())) * 1e6,
             "idd_ua": current * 1e6, "nef": nef(noise, current, corner),
             "fc_low_hz": conductance[corner.name] / (2 * math.pi * cfb * unit),
+            "gate_corner_hz": gate_corner_hz(point, caps, unit, conductance[corner.name]),
+            "psrr_output_db": psrr[corner.name][0], "gate_to_supply": psrr[corner.name][1],
             "tail_cmrr_db": tail_cmrr_db(point), "margins": table[corner.name]}
     _check_rows(rows, results, corners)
     return {"corners": corners, "design": design, "capacitors": caps, "unit_f": unit, "points": points,
-            "results": results, "chosen": chosen, "conductance": conductance, "limits": Path(limits)}
+            "results": results, "chosen": chosen, "conductance": conductance, "limits": Path(limits),
+            "psrr_output_sigma_db": psrr_spread}
 
 
 def _check_rows(rows, results, corners):
@@ -828,14 +1084,22 @@ def design_text(result, command):
     unit = result["unit_f"]
     parts = [f"# generated by {command}; every size in um, current in A, voltage in V, capacitance in F\n"
              "# device figures are at tt, 37 C, 1.8 V; noise densities are gate-referred, V/rtHz"]
+    choice = result["chosen"]["choice"]
     parts.append(_section("design", {
         "kit": "sky130A", "limits": _relative(result["limits"]),
         "typical": "tt_37c_1v80",
         "rfb": f"{P} pair of {RFB_W:g}/{RFB_L:g} um per device, gates on the middle node, wells on the output end",
         "rfb_reset_switch": f"{P} of {RFB_W:g}/{SWITCH_L:g} um in the same well, counted as a second pair",
+        "output_gate": f"{P} pair of {RFB_W:g}/{RFB_L:g} um and a preset switch of {RFB_W:g}/{SWITCH_L:g} um "
+                       "from each output pmos gate to rq, in one well on rq",
+        "cmfb_sense": f"{P} pairs of {RFB_W:g}/{RFB_L:g} um, wells on the outputs",
         "mim_unit_f": _float(unit), "mim_unit_um": MIM_UNIT,
         "reference_a": IREF, "tail_a": ITAIL, "quiescent_target_a": IQ,
-        "search_window_v": _float(result["chosen"]["window_v"])}))
+        "pmos_unit_l_um": choice.unit_l, "headroom_floor_v": HEADROOM, "cmfb_offset_v": CMFB_OFFSET,
+        "search_least_vds_v": _float(result["chosen"]["window_v"])}))
+    parts.append(_section("supply", {
+        f"pmos_tail_change_a_{process}_{temp}c": _float(value)
+        for (process, temp), value in sorted(result["chosen"]["supply_change_a"].items())}))
     for name in sorted(result["design"].devices):
         device = result["design"].devices[name]
         ad, pd = junction(device.w)
@@ -877,7 +1141,12 @@ def design_text(result, command):
         "gain_db": _float(figures["gain_db"]), "bw_hz": _float(figures["bw_hz"]),
         "pm_deg": _float(figures["pm_deg"]), "idd_ua": _float(typical["idd_ua"]), "nef": _float(typical["nef"]),
         "fc_low_hz": _float(typical["fc_low_hz"]), "cp_f": _float(figures["cp"]), "ct_f": _float(figures["ct"]),
-        "output_cm_v": _float(point["nodes"]["out"]), "quiescent_a": _float(point["quiescent"])}))
+        "output_cm_v": _float(point["nodes"]["out"]), "quiescent_a": _float(point["quiescent"]),
+        "vcm_v": _float(point["nodes"]["vcm"]), "tail_vds_v": _float(point["nodes"]["vt"]),
+        "gate_share": _float(figures["share"]), "gate_to_supply": _float(typical["gate_to_supply"]),
+        "gate_corner_hz": _float(typical["gate_corner_hz"]),
+        "psrr_output_1mv_db": _float(typical["psrr_output_db"]),
+        "psrr_output_3sigma_worst_db": _float(result["psrr_output_sigma_db"])}))
     parts.append(_section("node", {name: _float(value) for name, value in point["nodes"].items()}))
     for corner in corners:
         entry = result["results"][corner.name]
@@ -887,8 +1156,11 @@ def design_text(result, command):
                   "noise_uvrms": entry["noise_uvrms"], "nef": entry["nef"],
                   "noise_quarter_uvrms": entry["noise_quarter_uvrms"], "idd_ua": entry["idd_ua"],
                   "fc_low_hz": entry["fc_low_hz"], "tail_cmrr_db": entry["tail_cmrr_db"],
+                  "gate_corner_hz": entry["gate_corner_hz"], "psrr_output_1mv_db": entry["psrr_output_db"],
+                  "quiescent_a": result["points"][corner.name]["quiescent"],
+                  "vcm_v": result["points"][corner.name]["nodes"]["vcm"],
                   "output_cm_v": result["points"][corner.name]["nodes"]["out"]}
-        values.update({"margin_" + key.replace(" ", "_").replace("-", "_") + "_v": value
+        values.update({"vds_" + key.replace(", ", "_").replace(" ", "_").replace("-", "_") + "_v": value
                        for key, value in entry["margins"].items()})
         parts.append(_section(f"corner.{corner.name}", {key: _float(value) for key, value in values.items()}))
     return "\n\n".join(parts) + "\n"

@@ -2,8 +2,8 @@
 {% include "proof_bench.sp.j2" %}
 
 * the feedback nodes are held at the output common mode, found by iteration, because a plain operating
-* point can settle on the unstable state with both outputs low; at the fixed point the holding sources
-* carry only the junction currents
+* point lands on the rail state with both outputs and both feedback nodes low; at the fixed point the
+* holding sources carry only the junction currents
 vfp xdut.fbp 0 dc {{ vdd / 2 }}
 vfn xdut.fbn 0 dc {{ vdd / 2 }}
 

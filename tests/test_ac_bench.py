@@ -27,8 +27,10 @@ LINEAR = 0.02
 DB = 0.1
 DEGREES = 1.0
 VOLTS = 1e-3
+IDEAL = 1e-3
 PARAMETERS = {"cfb", "cd", "cp", "rfb", "gm", "c1", "ro", "r2", "c2", "gcm", "ccm", "rcm", "rpole", "cpole", "vos",
-              "kcm", "ksup", "cleak", "rleak", "rdd", "rbias", "rw", "rl", "cl"}
+              "kcm", "ksup", "cleak", "rleak", "rdd", "rbias", "rw", "rl", "cl", "vmid", "replica", "qp_offset",
+              "qn_offset", "imp13"}
 SUFFIXES = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6,
             "g": 1e9, "t": 1e12}
 
@@ -125,6 +127,7 @@ def model(standin):
     unity = last_crossing(loop, 1.0, 1.0, 1e7)
     cm_unity = last_crossing(common, 1.0, 2.0, 1e8)
 
+    # vic rides on a copy of the stand-in's vcm, which has no ac part, so bcm sees the whole source
     adm = abs(gain(60.0))
     acm = abs(standin["kcm"] * response(standin, 60.0)["node"])
     s = 2j * np.pi * 60.0
@@ -138,17 +141,28 @@ def model(standin):
     dc_gain = dc_loop / (1 + dc_loop)
     output = standin["vos"] * dc_gain
     offset = 1e6 * output / dc_gain
+    # the common-mode loop follows vocm, a copy of the stand-in's own vcm
     cm_loop = standin["gcm"] * standin["rcm"]
-    vout_cm = VDD / 2 * cm_loop / (1 + cm_loop)
+    vout_cm = standin["vmid"] * cm_loop / (1 + cm_loop)
 
     pm = margin(loop(unity))
     cm_pm = margin(common(cm_unity))
     vn = band_noise(standin, *BAND)
-    idd = 1e6 * (VDD / standin["rdd"] + IREF)
+    idd = 1e6 * (VDD / standin["rdd"] + IREF + standin["imp13"])
+    qp = 1e3 * standin["qp_offset"]
+    qn = 1e3 * standin["qn_offset"]
+    mp13 = 1e9 * standin["imp13"]
     return {
-        "vfb_v": (vout_cm, VOLTS, "abs", {"supply": VDD}),
-        "vout_cm_v": (vout_cm, VOLTS, "abs", {"supply": VDD}),
-        "idd_ua": (idd, 0.005, "rel", {"no reference": idd - 1e6 * IREF, "doubled": 2 * idd}),
+        "vfb_v": (vout_cm, VOLTS, "abs", {"supply": VDD, "half the supply": VDD / 2}),
+        "vout_cm_v": (vout_cm, VOLTS, "abs", {"supply": VDD, "half the supply": VDD / 2}),
+        "idd_ua": (idd, 0.005, "rel", {"no reference": idd - 1e6 * IREF, "no mp13": idd - 1e6 * standin["imp13"],
+                                       "doubled": 2 * idd}),
+        "qp_offset_mv": (qp, IDEAL, "rel", {"sign": -qp, "volts": qp / 1000, "qn": qn,
+                                            "against ground": qp + 1e3 * standin["replica"]}),
+        "qn_offset_mv": (qn, IDEAL, "rel", {"sign": -qn, "volts": qn / 1000, "qp": qp,
+                                            "against ground": qn + 1e3 * standin["replica"]}),
+        "mp13_na": (mp13, IDEAL, "rel", {"microamperes": mp13 / 1000, "picoamperes": 1000 * mp13,
+                                         "one of four": mp13 / 4, "reference": 1e9 * IREF}),
         "offset_uv": (offset, LINEAR, "rel", {"doubled": 2 * offset, "sign": -offset}),
         "gain_db": (20 * math.log10(midband), DB, "abs", {"doubled": 20 * math.log10(2 * midband)}),
         "bw_hz": (upper, LINEAR, "rel", {"lower edge": lower, "doubled": 2 * upper, "loop crossing": unity}),
@@ -215,8 +229,9 @@ def test_parameters_are_read_from_the_standin():
     assert standin["rl"] == pytest.approx(20e6)
 
 
-@pytest.mark.parametrize("figure", ["vfb_v", "vout_cm_v", "idd_ua", "offset_uv", "gain_db", "bw_hz", "fc_low_hz",
-                                    "pm_deg", "cmrr_db", "psrr_db", "cm_unity_hz", "cm_pm_deg", "vn_uvrms"])
+@pytest.mark.parametrize("figure", ["vfb_v", "vout_cm_v", "idd_ua", "offset_uv", "qp_offset_mv", "qn_offset_mv",
+                                    "mp13_na", "gain_db", "bw_hz", "fc_low_hz", "pm_deg", "cmrr_db", "psrr_db",
+                                    "cm_unity_hz", "cm_pm_deg", "vn_uvrms"])
 def test_figure_agrees_with_the_model(printed, expected, figure):
     value, tolerance, kind, wrong = expected[figure]
     assert figure in printed
@@ -242,7 +257,24 @@ def test_wideband_standin_voids_the_run(runs):
     assert "unity_hz" in result.stdout
 
 
-@pytest.mark.parametrize("text", [None, ".subckt ina vdd vss inp inn outp outn vcm ibias rst\nr1 vdd\n.ends ina\n",
+@pytest.mark.parametrize("old, new", [("vwhite white vss dc -0.5", "vwhite white vss dc 0.5"),
+                                      ("gcm vss cmi vocm cms", "gcm vss cmi vss cms")],
+                         ids=["b1 above a1", "output common mode at ground"])
+def test_lost_working_state_voids_the_run(tmp_path, old, new):
+    text = STANDIN.read_text()
+    assert old in text
+    netlist = tmp_path / "standin.spice"
+    netlist.write_text(text.replace(old, new))
+    result = simulate(tmp_path / "out", netlist)
+    assert result.returncode != 0
+    assert not re.search(r"\w+=[-+0-9.]", result.stdout), result.stdout
+    log = re.search(r"see (\S+run\.log)", result.stdout)
+    assert log, result.stdout
+    assert "the servo's state does not hold without it" in Path(log[1]).read_text()
+
+
+@pytest.mark.parametrize("text", [None, ".subckt ina vdd vss inp inn outp outn vcm vocm ibias rst rstq\nr1 vdd\n"
+                                        ".ends ina\n",
                                   STANDIN.read_text().replace("c1 a1 vss {c1}", "c1 a1 vss {c1")],
                          ids=["missing", "too few nodes", "open brace"])
 def test_garbled_standin_fails(tmp_path, text):

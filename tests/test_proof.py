@@ -71,16 +71,18 @@ def test_pending_rows_give_the_misses(tmp_path):
 
 
 def test_stack_units_join_into_one_device():
-    text = (".subckt ina vdd vss inp inn outp outn vcm ibias rst\n"
-            "xmn1_1 mn1_1 inp sni vss sky130_fd_pr__nfet_01v8 w=5.0 l=20.0 m=6\n"
-            "xmn1_2 b1 inp mn1_1 vss sky130_fd_pr__nfet_01v8 w=5.0 l=20.0 m=6\n"
-            "xcfbp fbp outp sky130_fd_pr__cap_mim_m3_1 w=10.0 l=10.0 m=2\n"
+    text = (".subckt ina vdd vss inp inn outp outn vcm vocm ibias rst rstq\n"
+            "xmn1_1 mn1_1 inp sni vss sky130_fd_pr__nfet_01v8 w=5.0 l=20.0 mult=6 m=6\n"
+            "xmn1_2 b1 inp mn1_1 vss sky130_fd_pr__nfet_01v8 w=5.0 l=20.0 mult=6 m=6\n"
+            "xcqp qp a1 sky130_fd_pr__cap_mim_m3_1 w=10.0 l=10.0 m=6\n"
             ".ends ina\n")
     devices, ports = proof.devices_of(text)
     assert list(devices) == ["mn1"]
     assert devices["mn1"]["source"] == "sni" and devices["mn1"]["drain"] == "b1"
     assert devices["mn1"]["series"] == 2 and devices["mn1"]["unit"] == "mn1_1"
+    assert devices["mn1"]["size"] == "w=5.0 l=20.0 mult=6 m=6"
     assert proof.node_name("vss", ports) == "0" and proof.node_name("b1", ports) == "xdut.b1"
+    assert proof.node_name("vcm", ports) == "vcm" and proof.node_name("vocm", ports) == "vocm"
 
 
 def test_garbled_netlist_fails():

@@ -17,35 +17,42 @@ def sized():
 def point_with(vds):
     """A point whose every device has this VDS, as the headroom check reads it."""
     names = {member for _, members in sizer.CONDITIONS for member in members} | set(sizer.OTHERS)
+    names |= {member for _, member, _ in sizer.SHIFTED}
     return {"devices": {name: {"vds": vds} for name in names}}
 
 
 @pytest.mark.parametrize("condition, members", sizer.CONDITIONS)
 def test_each_condition_just_past_its_limit_is_refused(condition, members):
-    floor = 3 * CORNER.thermal
-    point = point_with(floor + 0.2)
-    point["devices"][members[-1]]["vds"] = floor - 0.001
-    with pytest.raises(sizer.SizingError, match=f"{condition} misses 3 kT/q at tt_37c_1v80 by 1.0 mV"):
+    point = point_with(sizer.HEADROOM + 0.2)
+    point["devices"][members[0]]["vds"] = sizer.HEADROOM - 0.001
+    with pytest.raises(sizer.SizingError, match=f"{condition} keeps 0.149 V at tt_37c_1v80, 1.0 mV under 0.15 V"):
         sizer.check_headroom({CORNER.name: sizer.margins(point, CORNER)})
-    point["devices"][members[-1]]["vds"] = floor + 0.001
+    point["devices"][members[0]]["vds"] = sizer.HEADROOM + 0.001
     corner, name, margin = sizer.check_headroom({CORNER.name: sizer.margins(point, CORNER)})
-    assert name == condition and margin == pytest.approx(0.001)
+    assert name == condition and margin == pytest.approx(sizer.HEADROOM + 0.001)
+
+
+@pytest.mark.parametrize("condition, member, sign", sizer.SHIFTED)
+def test_each_feedback_pair_condition_counts_the_cmfb_offset(condition, member, sign):
+    # the device keeps the floor plus the offset less 1 mV, so the shifted output common mode takes it under
+    point = point_with(sizer.HEADROOM + 0.2)
+    point["devices"][member]["vds"] = sizer.HEADROOM + sizer.CMFB_OFFSET - 0.001
+    with pytest.raises(sizer.SizingError, match=f"{condition} keeps 0.149 V"):
+        sizer.check_headroom({CORNER.name: sizer.margins(point, CORNER)})
+    point["devices"][member]["vds"] = sizer.HEADROOM + sizer.CMFB_OFFSET + 0.001
+    corner, name, margin = sizer.check_headroom({CORNER.name: sizer.margins(point, CORNER)})
+    assert margin == pytest.approx(sizer.HEADROOM + 0.001)
 
 
 @pytest.mark.parametrize("order", [(CORNER, COLD), (COLD, CORNER)])
 def test_the_worst_corner_is_named_in_either_order(order):
     table = {}
     for corner, short in zip(order, (0.002, 0.005) if order[0] is CORNER else (0.005, 0.002)):
-        point = point_with(3 * corner.thermal + 0.2)
-        point["devices"]["mp11"]["vds"] = 3 * corner.thermal - short
+        point = point_with(sizer.HEADROOM + 0.2)
+        point["devices"]["mp11"]["vds"] = sizer.HEADROOM - short
         table[corner.name] = sizer.margins(point, corner)
-    with pytest.raises(sizer.SizingError, match="floating pair misses 3 kT/q at ss_0c_1v62 by 5.0 mV"):
+    with pytest.raises(sizer.SizingError, match="floating pair keeps 0.145 V at ss_0c_1v62, 5.0 mV under"):
         sizer.check_headroom(table)
-
-
-def test_three_thermal_voltages_follow_the_corner_temperature():
-    assert 3 * CORNER.thermal == pytest.approx(0.0802, abs=1e-4)
-    assert 3 * COLD.thermal == pytest.approx(0.0706, abs=1e-4)
 
 
 def test_missing_and_garbled_limits_fail(tmp_path):
@@ -92,9 +99,9 @@ def test_infeasible_gain_window_fails(tmp_path):
         sizer.size(path)
 
 
-def test_every_margin_of_the_design_point_is_positive(sized):
+def test_every_vds_of_the_design_point_keeps_the_floor(sized):
     for corner, values in sized["results"].items():
-        assert min(values["margins"].values()) >= 0, corner
+        assert min(values["margins"].values()) >= sizer.HEADROOM, corner
 
 
 def test_mim_unit_from_the_kit():
@@ -125,7 +132,7 @@ def test_closed_loop_gain_by_hand():
     # with a large loop gain the gain is 1 + (2 Cd + Cp) / Cfb
     devices = {name: {"gm": 5e-6, "gds": 1e-11, "cgg": 1e-12} for name in
                ("mp1", "mp4", "mn1", "mn4", "mp3", "mn3", "mp11", "mn11", "mp13", "mn13")}
-    caps = {"cfbp": 2, "cdp": 50, "cdn": 49, "ccp": 10, "cmp": 2}
+    caps = {"cfbp": 2, "cdp": 50, "cdn": 49, "ccp": 10, "cmp": 2, "cqp": 4, "cvp": 0}
     unit = 200e-15
     figures = sizer.response({"devices": devices}, caps, unit)
     expected = 1 + (2 * 99 * unit + 2e-12) / (2 * unit)
@@ -179,8 +186,97 @@ def test_phase_margin_by_hand():
     # far above the dominant pole: 90 degrees less the second pole and the Miller zero at unity gain
     devices = {name: {"gm": 5e-6, "gds": 1e-11, "cgg": 1e-13} for name in
                ("mp1", "mp4", "mn1", "mn4", "mp3", "mn3", "mp11", "mn11", "mp13", "mn13")}
-    caps = {"cfbp": 2, "cdp": 50, "cdn": 49, "ccp": 3, "cmp": 2}
+    caps = {"cfbp": 2, "cdp": 50, "cdn": 49, "ccp": 3, "cmp": 2, "cqp": 4, "cvp": 0}
     figures = sizer.response({"devices": devices}, caps, 200e-15)
     unity = figures["beta"] * 10e-6 / (2 * math.pi * 3 * 200e-15)
     expected = 90 - math.degrees(math.atan(unity / figures["pole_hz"]) + math.atan(unity / figures["zero_hz"]))
     assert figures["pm_deg"] == pytest.approx(expected, abs=2)
+
+
+def test_gate_share_and_corner_by_hand():
+    # 1 pF of Cq, 0.25 pF of Cv and 0.25 pF of gate pass two thirds of node A; 1e-13 S on 1.5 pF
+    point = {"devices": {"mp13": {"cgg": 0.25e-12}}}
+    caps = {"cqp": 5, "cvp": 1.25}
+    assert sizer.gate_share(point, caps, 0.2e-12) == pytest.approx(1 / 1.5)
+    assert sizer.gate_corner_hz(point, caps, 0.2e-12, 1e-13) == pytest.approx(1e-13 / (2 * math.pi * 1.5e-12))
+
+
+def test_output_psrr_by_hand():
+    # 10 nS of gm difference, a quarter of the supply on the gate, 1 nS and 1 pF at the node, 60 Hz
+    point = {"devices": {"mp13": {"cgg": 0.2e-12}}}
+    caps = {"cqp": 3, "cvp": 0, "ccp": 2}
+    figures = {"g1": 1e-9, "c_node": 0.6e-12, "gm_in": 6e-6, "gm_out": 4e-6}
+    psrr, to_supply = sizer.output_psrr_db(point, caps, 0.2e-12, figures, 10e-9)
+    assert to_supply == pytest.approx(0.25)
+    node = abs(complex(1e-9, 2 * math.pi * 60 * 1e-12))
+    assert psrr == pytest.approx(-20 * math.log10(10e-9 * 0.75 * node / (6e-6 * 4e-6)), abs=1e-9)
+    # a larger gm difference costs as many dB as it grows, in either sign
+    assert sizer.output_psrr_db(point, caps, 0.2e-12, figures, -20e-9)[0] == pytest.approx(psrr - 6.0206, abs=1e-3)
+
+
+def test_mismatch_from_the_kit():
+    assert sizer.kit_mismatch("pfet_01v8") == pytest.approx(5.856e-3)
+    # two 4 x 5/4 um devices: sqrt 2 times 5.856 mV um over sqrt of 80 um2
+    device = sizer.Device("pfet_01v8", 5.0, 4.0, 4)
+    assert sizer.pair_mismatch(device) == pytest.approx(math.sqrt(2) * 5.856e-3 / math.sqrt(80))
+    with pytest.raises(sizer.SizingError, match="does not give sw_mm_vth0_sky130_fd_pr__nokit"):
+        sizer.kit_mismatch("nokit")
+
+
+def test_missing_and_garbled_kit_mismatch_fail(tmp_path, monkeypatch):
+    folder = tmp_path / "libs.tech" / "combined" / "continuous"
+    monkeypatch.setattr(sizer.kit, "kit_root", lambda: tmp_path)
+    with pytest.raises(sizer.SizingError, match="global model parameters are missing"):
+        sizer.kit_mismatch("pfet_01v8")
+    folder.mkdir(parents=True)
+    (folder / "models_global.spice").write_text("+ sw_mm_vth0_sky130_fd_pr__pfet_01v8 = 5.8x6e-03 ;  Pmos VT\n")
+    with pytest.raises(sizer.SizingError, match="cannot read sw_mm_vth0_sky130_fd_pr__pfet_01v8"):
+        sizer.kit_mismatch("pfet_01v8")
+
+
+def test_node_a_is_refused_when_the_floating_nmos_carries_it_all(sized):
+    corner = next(corner for corner in sized["corners"] if corner.name == "tt_37c_1v80")
+    models = sizer.Models(corner, sizer.lookup.TABLES)
+    nodes = sized["points"]["tt_37c_1v80"]["nodes"]
+    a = sizer._node_a(models, sized["design"], corner, sizer.ITAIL, nodes["abp"], nodes["abn"], nodes["b"],
+                      nodes["spi"])
+    assert nodes["b"] < a < nodes["spi"]
+    with pytest.raises(sizer.SizingError, match="floating nmos alone carries more than the half-stage current of 1 nA"):
+        sizer._node_a(models, sized["design"], corner, 1e-9, nodes["abp"], nodes["abn"], nodes["b"], nodes["spi"])
+
+
+@pytest.mark.parametrize("longer", [False, True])
+def test_pmos_unit_is_the_shortest_within_its_share(monkeypatch, longer):
+    corners, _ = sizer.read_limits()
+    models = {corner.name: sizer.Models(corner, sizer.lookup.TABLES) for corner in corners}
+    steering = sizer.STEER_UNITS * sizer.IREF
+    monkeypatch.setattr(sizer, "SUPPLY_SHARE", 1.0)
+    worst = {}
+    for length in (2.0, 8.0):
+        monkeypatch.setattr(sizer, "PMOS_UNIT_LENGTHS", (length,))
+        worst[length] = max(sizer.unit_length(models, corners)[1].values())
+    assert worst[8.0] < worst[2.0]
+    # a share just under the short unit's change picks the long one, just over it the short one
+    edge = worst[2.0] * (0.99 if longer else 1.01)
+    monkeypatch.setattr(sizer, "PMOS_UNIT_LENGTHS", (2.0, 8.0))
+    monkeypatch.setattr(sizer, "SUPPLY_SHARE", edge / steering)
+    assert sizer.unit_length(models, corners)[0] == (8.0 if longer else 2.0)
+
+
+def test_no_pmos_unit_within_a_tiny_share_is_refused(monkeypatch):
+    corners, _ = sizer.read_limits()
+    models = {corner.name: sizer.Models(corner, sizer.lookup.TABLES) for corner in corners}
+    monkeypatch.setattr(sizer, "SUPPLY_SHARE", 1e-4)
+    with pytest.raises(sizer.SizingError, match="no pmos unit length"):
+        sizer.unit_length(models, corners)
+
+
+def test_garbled_table_fails(tmp_path):
+    import shutil
+    folder = tmp_path / "tables"
+    shutil.copytree(sizer.lookup.TABLES, folder)
+    path = folder / "nfet_01v8" / "tt_37c.csv"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:len(lines) // 2]) + "\n0.5,0.1,not a number\n")
+    with pytest.raises(sizer.SizingError, match="tt_37c"):
+        sizer.size(folder=folder)

@@ -1,5 +1,5 @@
 * wide-band ac bench stand-in for ina: a deliberate test fixture whose upper edge and loop crossing lie past the sweep
-.subckt ina vdd vss inp inn outp outn vcm ibias rst
+.subckt ina vdd vss inp inn outp outn vcm vocm ibias rst rstq
 
 * feedback network
 .param cfb = 50f
@@ -35,14 +35,28 @@
 .param rl = 20meg
 .param cl = 400p
 
-* The nets a1, a2, b1 and b2 carry the names of the amplifier's own nets, so that the bench's
-* nodesets find them. Their voltages have nothing to do with the amplifier's.
+* levels and the output pmos
+.param vmid = 0.75
+.param replica = 1
+.param qp_offset = 12m
+.param qn_offset = -7m
+.param imp13 = 180n
+
+* The nets a1, a2, b1 and b2 keep their roles in this model, and the bench's other labelled nets
+* stand alone at the end. They carry the amplifier's net names only so that the bench's nodesets and
+* its working-state check find them, and none of their voltages has anything to do with the
+* amplifier's. The white-noise resistor returns to -0.5 V, so b1 sits 0.5 V under a1, which the
+* check wants at least 0.1 V above it.
+
+* the block's vcm
+vmid vcm vss dc {vmid}
 
 * input with offset and noise in series
 vos shifted inp dc {vos}
-ewhite noisy shifted b1 vss 1
+ewhite noisy shifted b1 white 1
 eshaped sense noisy b2 vss 1
-rw b1 vss {rw}
+vwhite white vss dc -0.5
+rw b1 white {rw}
 rl b2 vss {rl}
 cl b2 vss {cl}
 
@@ -63,11 +77,11 @@ g2 vss a2 a1 vss {1 / r2}
 r2 a2 vss {r2} noisy=0
 c2 a2 vss {c2}
 
-* outputs about the common-mode loop
+* outputs about the common-mode loop, which vocm leads
 boutp outp vss v = v(cmo) + v(a2) / 2
 boutn outn vss v = v(cmo) - v(a2) / 2
 bcms cms vss v = (v(outp) + v(outn)) / 2
-gcm vss cmi vcm cms {gcm}
+gcm vss cmi vocm cms {gcm}
 ccm cmi vss {ccm}
 rcm cmi vss {rcm} noisy=0
 gpole vss cmo cmi vss {1 / rpole}
@@ -82,6 +96,25 @@ rfbn outn fbn {rfb} noisy=0
 cd fbp fbn {cd}
 cpp fbp vss {cp}
 cpn fbn vss {cp}
+
+* quasi-floating gates about the replica level
+vrq rq vss dc {replica}
+vqp qp rq dc {qp_offset}
+vqn qn rq dc {qn_offset}
+
+* output pmos as a diode on a set current from vdd, so idd counts imp13. It has the amplifier's
+* geometry and m = 4, so the bench's reading must give the whole device's current.
+xmp13 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5.0 l=4.0 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=4 m=4
+imp13 vbp vss dc {imp13}
+
+* the other named nets
+rabp abp vss 1meg noisy=0
+rvt vt vss 1meg noisy=0
+rsni sni vss 1meg noisy=0
+rsnf snf vss 1meg noisy=0
+rspi spi vss 1meg noisy=0
+rspf spf vss 1meg noisy=0
+rcmc cmc vss 1meg noisy=0
 
 * supply current, and a path for the bias reference
 rdd vdd vss {rdd} noisy=0
