@@ -77,6 +77,10 @@ let vds_mnt1 = v(xdut.sni)
 let vds_mnt2 = v(xdut.snf)
 print vds_mpt1 vds_mpt2 vds_mp1 vds_mp2 vds_mp3 vds_mp4 vds_mp11 vds_mp12
 print vds_mn1 vds_mn2 vds_mn3 vds_mn4 vds_mnt1 vds_mnt2
+* the levels that set them
+let vcm_v = v(vcm)
+let vout_cm_v = (v(outp) + v(outn)) / 2
+print vcm_v vout_cm_v
 quit 0
 .endc
 .end
