@@ -6,8 +6,9 @@ changes, and the budgets. The table below holds each finding with the case that 
 severity, the fix taken (or the reason for none) and the test or run that shows the fix holds. A
 cover that does not exist yet names the part of the work that adds it, and the finding keeps its
 row on ``signoff/pending`` until then. A second review of the plan added three cases, listed after
-the first twelve, then come the later findings of the plan's review that the ac bench covers and
-the findings of the ac bench itself.
+the first twelve, then come the later findings of the plan's review that the ac bench covers, the
+findings of the ac bench itself, the review of the second architecture (findings 20 to 23) and the
+findings of the second design point.
 
 Findings of the first review
 ----------------------------
@@ -30,11 +31,13 @@ Findings of the first review
        predicts the open-loop gain at 20 Hz at every corner. A supply-independent common mode is
        the named fallback.
      - The sizer's headroom check, which ``test_each_condition_just_past_its_limit_is_refused``
-       holds to each of the five conditions, and the margins in ``design/ina.toml``: at least 13 mV
-       beyond 3 kT/q at every corner (the nmos tail at fs, 0 C, 1.62 V), with the loop gain at
-       20 Hz predicted between 32.8 dB and 55.4 dB. The ac bench meets the gain row at all 21
-       corners on the schematic (39.92 dB to 40.07 dB), but at fs and sf, 60 C, 1.98 V the pmos
-       pairs keep only 0.11 V to 0.14 V and the mismatch rows there miss (finding 7).
+       holds to each of the five conditions. The first design point kept only 3 kT/q plus 13 mV on
+       its nmos tails and 0.11 V to 0.14 V on its pmos pairs at the hot corners, so the architecture
+       moved the output pmos onto quasi-floating gates and made vcm a replica level, and the rule
+       became 0.15 V. The second design point keeps at least 0.18 V on every device of the stack in
+       the sizer and 0.188 V in ngspice (``benches/headroom.sp``), with the loop gain at 20 Hz
+       predicted between 50.0 dB and 53.1 dB, and meets the gain row at all 21 corners on the
+       schematic (39.93 dB to 40.00 dB).
    * - 2
      - Without a source-to-bulk axis the tables give MN1 0.409 V of VGS where the circuit needs
        0.503 V, and MP1 0.370 V against 0.474 V.
@@ -87,9 +90,9 @@ Findings of the first review
      - weakens a result
      - The locked rows cmrr_corners_db and psrr_corners_db, 30 samples at fs and sf, 60 C, 1.98 V.
        The datasheet labels a mismatch-free corner figure as such.
-     - cmrr_corners_db and psrr_corners_db on the schematic, which miss: 47.6 dB and 35.8 dB at
-       fs, 60 C, 1.98 V. Three attempts to widen the window failed (the ac bench's chapter, hot
-       corners), so both rows stay open with their figures.
+     - cmrr_corners_db and psrr_corners_db on the schematic. The first design point missed them
+       (47.6 dB and 35.8 dB at fs, 60 C, 1.98 V); the second meets them with 84.6 dB and 87.3 dB
+       over 60 samples. The extracted items wait for the layout.
    * - 8
      - With 100/8 pair devices the input quad at a quarter of its area gives 3.53 uVrms to
        3.89 uVrms at tt, inside the 4 uVrms row, so the planted fault may not be caught.
@@ -154,9 +157,10 @@ Cases of the second review
      - While ``rst`` is high, pfet_01v8 switches in the Rfb well tie fbp, fbn and both outputs to
        vcm; the netlist has them. The CMFB steers at most 150 nA of each nmos tail, so the preset
        must carry the escape. A supply ramp from 0 V, and release from both rails, at every corner.
-       The ac bench confirms the rail states: a plain operating point at tt lands with both outputs
-       at 0.12 V, so the bench starts from nodesets, and 10 of 90 cold samples still land there.
-       The preset must also set the sensed common mode cms (the ac bench's chapter).
+       The ac bench confirms the rail states: a plain operating point lands with both outputs
+       near vss, so the bench finds the working state with a common-mode servo before it measures
+       (the ac bench's chapter). The second design point adds ``rstq`` and the output gates'
+       preset; the cmfb that holds the outputs during reset and the start-up bench follow.
      - ``stagm:bench:tran:startup`` and ``ina:spec:startup_gain_db``.
    * - 2
      - Mismatch runs only at tt and at fs and sf, 60 C, 1.98 V, while the tails are tightest at
@@ -169,9 +173,13 @@ Cases of the second review
        cmrr_cold_db and psrr_cold_db. The sizer budgets tail output conductance times 0.5 mV of
        pair offset at every corner and refuses less than 76 dB; the design point leaves 76.3 dB at
        sf, 0 C, 1.62 V (``test_tail_budget_by_hand``, ``test_tail_budget_just_past_its_limit``).
-       The ac bench measures 67.7 dB at sf, 0 C, 1.62 V (sample 19), so the case holds for the
-       design too and the sizer's budget of the tails alone is not the whole mechanism.
-     - still open: ``ina:spec:cmrr_cold_db/schematic`` and ``ina:spec:psrr_cold_db/schematic``.
+       The first design point measured 67.7 dB there and lost 10 of 90 samples. The second keeps
+       its nmos tails at a replica VDS of 0.2 V, feeds the pmos bias through a cascoded mirror and
+       gives the mismatch model its fingers (findings E and F), and meets both rows with every
+       sample: 76.5 dB of CMRR and 81.3 dB of PSRR, and the tails leave at least 82.0 dB in the
+       sizer's budget.
+     - met on the schematic; ``ina:spec:cmrr_cold_db`` and ``ina:spec:psrr_cold_db`` wait for the
+       layout.
    * - 3
      - The plan holds the pfet_01v8 pair near 7 TOhm from ss, 0 C to ff, 60 C. The leakage study
        shows that this figure comes from instances without junction area: BSIM4 then takes a fixed
@@ -185,7 +193,7 @@ Cases of the second review
        tables are built with them. The sizer takes Rfb from those tables at every corner and sizes
        Ct for its noise at the hottest one (41 pF for 1.0 uVrms at fs, 60 C), and the high-pass
        corner stays below 0.56 Hz at every corner. No temperature-tracking bias is needed.
-     - Fixed on the schematic: with the injected Rfb noise the row reads 2.51 uVrms to 3.10 uVrms
+     - Fixed on the schematic: with the injected Rfb noise the row reads 2.49 uVrms to 2.93 uVrms
        (``tests/test_rfb_injection.py``). ``ina:spec:noise_uvrms`` waits for the layout.
 
 Later findings of the plan's review
@@ -202,13 +210,12 @@ Later findings of the plan's review
    * - 13
      - The plan's flat 7 TOhm of Rfb held only for instances without junction areas.
      - Drawn junctions on every instance, and Rfb and Ct sized together at the hottest corner.
-     - The noise row at all 21 corners with the injected Rfb term (2.51 uVrms to 3.10 uVrms on the
+     - The noise row at all 21 corners with the injected Rfb term (2.49 uVrms to 2.93 uVrms on the
        schematic), and the lower -3 dB frequency of 0.47 Hz to 0.51 Hz at 60 C.
    * - 14
      - A floating n-well of Rfb leaks to the substrate through a diode no simulation contains.
      - Both wells of Rfb and the reset switches are on the outputs, so no well floats.
-     - The ac bench's vfb_v against vout_cm_v: within 79 uV at 0 C, which is the solver's tolerance,
-       and within 6 uV at 60 C.
+     - The ac bench's vfb_v against vout_cm_v: within 0.1 mV at every corner.
    * - 16
      - An nfet switch on a feedback node leaks into the substrate through Rfb.
      - pfet_01v8 switches in the Rfb well.
@@ -217,8 +224,8 @@ Later findings of the plan's review
      - ``.noise`` shows the junction-dominated Rfb as noiseless.
      - The ac bench injects sqrt(4kT G) at each feedback node, G from the pseudo-resistor table of
        the connection drawn.
-     - ``tests/test_rfb_injection.py``: the noise power steps by a ratio of 2.02 when G doubles, and
-       the term (0.233 uVrms at tt) is the sizer's 0.235 uVrms.
+     - ``tests/test_rfb_injection.py``: the noise power steps by a ratio of 1.99 when G doubles, and
+       the term (0.236 uVrms at tt) is the sizer's 0.236 uVrms.
    * - 19
      - Wells on the output side halve Rfb and rectify the signal.
      - Wells on the output side stay, with the halved Rfb in the table, the noise sizing and the
@@ -240,29 +247,114 @@ Findings of the ac bench
      - covered by
    * - A
      - The common-mode loop is unstable at every corner: -25.7 degrees to -16.7 degrees at a
-       crossing of 64 kHz to 75 kHz, and a 10 mV step of vcm at tt gives a lasting oscillation of
-       the output common mode from 0.62 V to 1.06 V (``benches/cm_step.sp``). No locked row
-       measures this loop.
-     - open; five attempts failed, and the CMFB needs a redesign whose correction reaches the
-       first-stage nodes without the long pairs, as one probe shows (the ac bench's chapter)
-     - The project's own stretch row cm_pm_deg (at least 45 degrees), pending
-       ``stagm:bench:loop:common_mode``.
+       crossing of 64 kHz to 75 kHz on the first design point, and a 10 mV step of vcm at tt gave a
+       lasting oscillation of the output common mode from 0.62 V to 1.06 V (``benches/cm_step.sp``).
+     - open; the locked row cm_loop_pm_deg now holds the loop. The second design point keeps the
+       first one's CMFB and misses it with -23.5 degrees to -18.4 degrees (the ac bench's chapter);
+       the CMFB that injects its correction at the first-stage nodes comes next
+     - ``ina:spec:cm_loop_pm_deg`` and its schematic row on the pending list.
    * - B
-     - signoff runs ngspice with ``ngbehavior=hsa``, in which a dc sweep solves every point afresh,
-       so a sweep cannot follow the working state from a reset state.
+     - signoff runs ngspice with ``ngbehavior=hsa``, in which every analysis and every point of a dc
+       sweep solves its operating point afresh from the nodesets, so a sweep cannot follow the
+       working state, and fixed nodesets lost 18 of 30 samples at sf, 0 C, 1.62 V on a draft of the
+       second design point.
      - handled in the bench
-     - The bench starts from nodesets on labelled nets (the ac bench's chapter, operating point).
+     - The bench finds the state with a common-mode servo on the feedback nodes, copies 21 nets into
+       the nodesets and turns the servo off before it measures; no run of ``signoff run`` at commit
+       6540b7d was void, and ``test_lost_working_state_voids_the_run`` shows a lost state voids the
+       run (the ac bench's chapter, operating point).
    * - C
      - The sensed common mode cms has its dc level only through the CMFB pseudo-resistors, so a
        transient that starts with cms away from the outputs drives them to a rail.
      - not built yet
-     - The reset must preset cms too (pending ``stagm:bench:tran:startup``).
+     - The reset must tie cms to the outputs' average (finding 20; pending
+       ``stagm:bench:tran:startup``).
    * - D
-     - The sizer's two-pole model predicts 16.4 kHz and 76.4 degrees at fs, 60 C, 1.98 V, where the
-       ac bench measures 6.0 kHz and 86.5 degrees, because the tables' three VDS points do not
-       follow the pmos pairs' output conductance near the edge of saturation.
-     - open; the rows hold with margin
-     - The sizing chapter, bench against prediction.
+     - The sizer's two-pole model read 16.4 kHz and 76.4 degrees at fs, 60 C, 1.98 V on the first
+       design point, where the ac bench measured 6.0 kHz and 86.5 degrees, because the tables' three
+       VDS points do not follow the pmos pairs' output conductance near the edge of saturation.
+     - handled; the second design point keeps every pair device at 0.19 V or more, and the sizer
+       reads 22.1 kHz to 25.7 kHz against 17.9 kHz to 22.2 kHz on the bench
+     - ``make proof``: bandwidth within 18.1 % and phase margin within 2.8 degrees at tt.
+
+Review of the second architecture
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 36
+
+   * - no.
+     - failing case
+     - status and fix
+     - covered by
+   * - 20
+     - With cms tied to vcm during reset the first stage runs to a rail and the output stage pushes
+       several microamperes into the high-impedance vcm.
+     - not built yet: the CMFB of the second design point still has no reset path; the switches to
+       vcm are those of the first design point and ``rst`` stays low in every bench
+     - ``stagm:bench:tran:startup``; the start-up bench prints the current drawn from vcm.
+   * - 21
+     - Cq stores node A's reset level, and the output pmos gate recovers only through its
+       pseudo-resistor, over minutes at 0 C.
+     - built in the netlist: ``rstq`` drives the preset switches from each gate to rq through its
+       own inverter, apart from ``rst``; the two-step release is not benched yet
+     - ``stagm:bench:tran:startup``.
+   * - 22
+     - The headroom check put the feedback pair at vcm, and the supply moved the pmos tails.
+     - fixed in the sizer: the feedback pair's tail and devices are checked with the output common
+       mode 20 mV either way of the sizer's level, three times the output common mode's standard
+       deviation over 30 samples; the pmos bias mirror is cascoded, which cut the tail's change over
+       the supply from 16 nA to 19 nA to 5.0 nA (finding F). The cms switch comes with the CMFB.
+     - ``test_each_feedback_pair_condition_counts_the_cmfb_offset`` (a case just past each limit);
+       least VDS 0.162 V in the sizer with the shift; the tail's change in
+       ``test_tail_change_over_the_supply_agrees_with_a_second_simulation``; the cold mismatch rows
+       with no void run in 90 samples.
+   * - 23
+     - The quasi-floating gate set the output current open loop through a node that leaks.
+     - fixed in the netlist: each gate's pseudo-resistor pair and preset switch share one n-well on
+       rq, and the design point states the connection
+     - ``test_quasi_floating_gates_sit_in_wells_on_the_replica_level``; the ac bench's qp_offset_mv,
+       qn_offset_mv and mp13_na: within 0.12 mV of rq at 0 C and 0.5 uV at 60 C, MP13 at 101.7 nA to
+       108.5 nA at every corner, and idd_ua of 1.08 uA to 1.11 uA.
+
+Findings of the second design point
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 26 36
+
+   * - no.
+     - failing case
+     - status
+     - covered by
+   * - E
+     - The kit's threshold mismatch falls with the square root of w l mult, and the netlist gave
+       each instance ``m`` alone, so every multi-finger device drew one finger's spread. On a draft
+       of the second design point the cold CMRR read 64.9 dB and the offset's standard deviation
+       1.31 mV, against 74.4 dB and 0.46 mV with ``mult``. The first design point's mismatch figures
+       were taken the same way. The kit's xschem symbols also pass ``m`` alone.
+     - fixed: every instance carries ``mult`` equal to ``m``; the extracted netlist must do the same
+       when the amplifier is laid out
+     - ``test_every_device_gives_its_fingers_to_the_mismatch_model``.
+   * - F
+     - The mirror that feeds the pmos bias diode moved every pmos unit by about 6 % over the supply
+       range through its own output conductance, 16 nA to 19 nA per tail in ngspice for tails of
+       2 um to 8 um.
+     - fixed: the mirror is cascoded from a stacked reference diode
+     - ``test_tail_change_over_the_supply_agrees_with_a_second_simulation``: 5.0 nA at tt, 0 C, where
+       the sizer predicts 6.1 nA.
+   * - G
+     - The sizer's bound on the output pmos PSRR term reads 83.7 dB for 1 mV between MP13 and MP14
+       at tt, where ngspice gives 99.3 dB, because the output nmos cancel most of the term and the
+       common-mode loop moves the gates with the supply. A model with the cancellation read 15 dB
+       too high for 5/1 um devices, because the rest depends on both halves' operating points.
+     - open; the bound is kept because it errs on the safe side, and it sizes the output pmos at
+       4 x 5/4 um where 5/1 um would serve
+     - ``test_output_pmos_psrr_bound_holds``, and the listed miss
+       ``test_output_pmos_psrr_term_agrees_with_a_second_simulation``
+       (``stagm:sizer:psrr_output_term``).
 
 Pseudo-resistor leakage study
 -----------------------------

@@ -7,7 +7,7 @@ count, the operating point at tt, 37 C, 1.8 V and the predictions at each of the
 ``make netlist`` renders ``netlist/ina.spice`` from it through ``templates/ina.spice.j2``, and
 ``make proof`` compares the predictions with ngspice. Both files are generated, and CI rebuilds the
 design point and the netlist and compares them with the committed ones. Unless a figure names
-another run, it comes from ``make size`` and ``make proof`` on commit COMMIT, where the sizer took
+another run, it comes from ``make size`` and ``make proof`` on commit 6540b7d, where the sizer took
 about 70 s on one core and the check 23 s.
 
 This is the second design point. The first one and the reason it was replaced are at the end of
@@ -210,8 +210,10 @@ least pair area, and then the floating pmos that leaves the largest least VDS.
      - (0.188 V without the shift)
      - fs, 0 C, 1.98 V
 
-The ngspice column comes from an operating-point deck with the ac bench's working state at every
-corner. Every device of the bias, replica and CMFB branches keeps at least 0.22 V.
+The ngspice column comes from ``signoff sim signoff/ina.toml headroom --schematic --samples 0`` at
+commit fc5919c; ``benches/headroom.sp`` finds the ac bench's working state at every corner and
+prints the VDS of every device of the stack. Every device of the bias, replica and CMFB branches
+keeps at least 0.22 V in the sizer's model.
 
 Noise
 -----
@@ -276,7 +278,7 @@ for gain, loop gain, bandwidth, phase margin, supply current and input-referred 
 must agree with the design point within 20 %. A miss fails unless ``signoff/pending`` lists it as
 ``stagm:proof:ina:DEVICE:FIGURE``, and a listed miss that holds fails too.
 
-On commit COMMIT all 274 figures agreed. The largest errors were 4.9 % for a drain current (MN11),
+On commit 6540b7d all 274 figures agreed. The largest errors were 4.9 % for a drain current (MN11),
 8.3 % for gm (the stacked level diode MNVA), 0.9 % for VGS (MNVB), 2.3 % for VDS (MNC2) and 8.2 % for
 a noise density (the short follower MNVB at 100 Hz). For the amplifier the gain agreed within
 0.1 %, the loop gain at 20 Hz within 8.6 %, the bandwidth within 18.1 % (23.4 kHz against
