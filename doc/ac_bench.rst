@@ -147,7 +147,7 @@ The test computes NEF apart, from the printed noise and current. The noise sweep
 point below 350 Hz (346.7 Hz), which lowers vn_uvrms by about 0.1 %. A stand-in whose bandwidth
 lies far above the sweep's 10 MHz gives no crossing, and signoff then voids the run instead of
 printing a figure. The stand-in cannot show that the servo is off during measurement, because its
-first stage reads only the difference of the feedback nodes; that rests on the deck's own line
+first stage reads only the difference of the feedback nodes. That rests on the deck's own line
 ``alterparam g_hold = 0``. ``tests/test_mc_long.py`` tests how ``make mc-long`` reads and judges
 the runs, on case files.
 

@@ -211,7 +211,7 @@ least pair area, and then the floating pmos that leaves the largest least VDS.
      - fs, 0 C, 1.98 V
 
 The ngspice column comes from ``signoff sim signoff/ina.toml headroom --schematic --samples 0`` at
-commit fc5919c; ``benches/headroom.sp`` finds the ac bench's working state at every corner and
+commit fc5919c. ``benches/headroom.sp`` finds the ac bench's working state at every corner and
 prints the VDS of every device of the stack. Every device of the bias, replica and CMFB branches
 keeps at least 0.22 V in the sizer's model.
 
@@ -307,8 +307,8 @@ Open items
 ----------
 
 - The flicker corner (66 Hz) misses the 1 Hz target (``stagm:sizer:flicker_corner_hz``).
-- The common-mode loop is unstable at every corner; the CMFB is unchanged in this design point and
-  its redesign is the next step (``ina:spec:cm_loop_pm_deg``).
+- The common-mode loop is unstable at every corner, because the CMFB is unchanged in this design
+  point. Its redesign is the next step (``ina:spec:cm_loop_pm_deg``).
 - The output pmos PSRR term is a bound 15 dB under ngspice (``stagm:sizer:psrr_output_term``).
 - Start-up from either rail is not benched (``stagm:bench:tran:startup``).
 - The cells ``ina_quad_p`` and ``ina_mim_array`` still have the provisional sizes of
