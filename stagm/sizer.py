@@ -294,7 +294,10 @@ def _unit_devices(choice):
 
 
 def _bias_point(models, design, vdd):
-    """Reference diode, its cascode, and the pmos bias diode fed by the cascoded mirror."""
+    """Reference diode, its cascode, and the pmos bias diode fed by the cascoded mirror.
+
+    Returns the reference's gate voltage, the pmos bias diode's VSG and the nodes of the chain.
+    """
     mnb, mnbk, mnb2, mnb2k = (design.device(name) for name in ("mnb", "mnbk", "mnb2", "mnb2k"))
     vb = 0.45
     for _ in range(3):
@@ -302,25 +305,12 @@ def _bias_point(models, design, vdd):
     top = vb + 0.4
     for _ in range(3):
         top = vb + models.vgs(mnbk, IREF, top - vb, vb)
-    vsg, cascode, current = 0.7, vb, IREF
+    vsg, cascode = 0.7, vb
     for _ in range(4):
         current = models.current(mnb2, vb, cascode)
         cascode = top - models.vgs(mnb2k, current, vdd - vsg - cascode, cascode)
         vsg = models.vgs(design.device("mpb"), current, vsg)
-    return vb, vsg
-
-
-def bias_nodes(models, design, vdd):
-    """The reference's top node and the mirror's cascode node, for the design point and the margins."""
-    mnb, mnbk, mnb2, mnb2k = (design.device(name) for name in ("mnb", "mnbk", "mnb2", "mnb2k"))
-    vb, vsg = _bias_point(models, design, vdd)
-    top = vb + models.vgs(mnbk, IREF, 0.4, vb)
-    top = vb + models.vgs(mnbk, IREF, top - vb, vb)
-    cascode = vb
-    for _ in range(4):
-        current = models.current(mnb2, vb, cascode)
-        cascode = top - models.vgs(mnb2k, current, vdd - vsg - cascode, cascode)
-    return {"ibias": top, "nb": vb, "nbk": cascode}
+    return vb, vsg, {"ibias": top, "nb": vb, "nbk": cascode}
 
 
 def _level(models, design, vdd, vb, vsg_b):
@@ -337,7 +327,7 @@ def _level(models, design, vdd, vb, vsg_b):
                               "of the input nmos carry, so the level follower is off")
         vt = vx - models.vgs(design.device("mnvb"), follower, vdd - vt, vt)
         vcm = vt + models.vgs(design.device("mnv"), replica, vcm - vt, vt)
-    return {"vx": vx, "vt": vt, "vcm": vcm, "abp": vcm, "level_follower_a": follower, "level_replica_a": replica}
+    return {"vx": vx, "vt": vt, "vcm": vcm, "abp": vcm}
 
 
 def _replicas(models, design, vdd, vb, vsg_b):
@@ -404,11 +394,9 @@ SETTLED = 1e-5
 def operate(models, design, corner):
     """Node voltages and every device's bias at one corner, from the tables."""
     vdd = corner.vdd
-    vb, vsg_b = _bias_point(models, design, vdd)
-    nodes = {"vbp": vdd - vsg_b, "vdd": vdd}
-    nodes.update(bias_nodes(models, design, vdd))
-    level = _level(models, design, vdd, vb, vsg_b)
-    nodes.update({key: level[key] for key in ("vx", "vt", "vcm", "abp")})
+    vb, vsg_b, chain = _bias_point(models, design, vdd)
+    nodes = {"vbp": vdd - vsg_b, "vdd": vdd, **chain}
+    nodes.update(_level(models, design, vdd, vb, vsg_b))
     nodes.update(_replicas(models, design, vdd, vb, vsg_b))
     vcm, abp, abn, rq = nodes["vcm"], nodes["abp"], nodes["abn"], nodes["rq"]
     out = vcm
@@ -793,7 +781,7 @@ def unit_length(models_by_corner, corners):
             currents = []
             for vdd in (low, high):
                 # the pmos sources sit about 0.25 V under vdd at the lowest supply and follow vcm above it
-                vb, vsg_b = _bias_point(models, design, vdd)
+                vb, vsg_b, _ = _bias_point(models, design, vdd)
                 currents.append(models.current(design.device("mpt1"), vsg_b, 0.25 + vdd - low))
             changes[key] = currents[1] - currents[0]
         if max(changes.values()) <= SUPPLY_SHARE * steering:
@@ -821,7 +809,7 @@ def choose_devices(models_by_corner, corners):
             rows = []
             for corner in corners:
                 models = models_by_corner[corner.name]
-                vb, vsg_b = _bias_point(models, design, corner.vdd)
+                vb, vsg_b, _ = _bias_point(models, design, corner.vdd)
                 level = _level(models, design, corner.vdd, vb, vsg_b)
                 level.update(_replicas(models, design, corner.vdd, vb, vsg_b))
                 quiescent = models.current(OUTPUT_P, corner.vdd - level["rq"], corner.vdd - level["vcm"])
@@ -960,14 +948,17 @@ def _output_stage(models, corners, rows, unit, conductance, chosen):
         cfb += 1
     floor = rows["psrr_db"]["min"] if "psrr_db" in rows else None
     tried = []
+    solved = {}
     for length, cv in [(length, 0) for length in OUTPUT_P_LENGTHS] + \
             [(OUTPUT_P_LENGTHS[-1], units) for units in range(1, MAX_UNITS + 1)]:
-        choice = replace(chosen["choice"], output_p=replace(OUTPUT_P, l=length))
-        design = Design(_unit_devices(choice))
-        points = {corner.name: operate(models[corner.name], design, corner) for corner in corners}
+        # Cv changes no operating point, so each length is solved once
+        if length not in solved:
+            design = Design(_unit_devices(replace(chosen["choice"], output_p=replace(OUTPUT_P, l=length))))
+            points = {corner.name: operate(models[corner.name], design, corner) for corner in corners}
+            solved[length] = (design, points, _gm_steps(models, points, design, corners))
+        design, points, steps = solved[length]
         typical = points["tt_37c_1v80"]["devices"]
         cp = typical["mp3"]["cgg"] + typical["mn3"]["cgg"]
-        steps = _gm_steps(models, points, design, corners)
         cq = _gate_capacitors(points, unit, cv)
         caps = _feedback_capacitors(points, corners, rows, unit, cfb, cp, cq, cv)
         psrr = {corner.name: output_psrr_db(points[corner.name], caps, unit,
