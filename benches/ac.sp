@@ -101,6 +101,13 @@ if abs(common - v(vcm)) > 0.15 | span < 0.1
   echo "the servo's state does not hold without it"
   quit 1
 end
+* each quasi-floating gate against the replica level, and the output pmos current, at that state
+let dq_p = 1000 * (v(xdut.qp) - v(xdut.rq))
+let dq_n = 1000 * (v(xdut.qn) - v(xdut.rq))
+let i13 = 1e9 * abs(@m.xdut.xmp13.msky130_fd_pr__pfet_01v8[id])
+echo "qp_offset_mv = $&dq_p"
+echo "qn_offset_mv = $&dq_n"
+echo "mp13_na = $&i13"
 
 * operating point, and the dc gain from a sweep of the differential input by 1 mV each way
 * (the middle point is the operating point; ngspice's tf stops with a segmentation fault here)
@@ -117,14 +124,6 @@ echo "vfb_v = $&vfb"
 echo "vout_cm_v = $&vout_cm"
 echo "idd_ua = $&idd_ua"
 echo "offset_uv = $&offset"
-* each quasi-floating gate against the replica level, and the output pmos current
-op
-let dq_p = 1000 * (v(xdut.qp) - v(xdut.rq))
-let dq_n = 1000 * (v(xdut.qn) - v(xdut.rq))
-let i13 = 1e9 * abs(@m.xdut.xmp13.msky130_fd_pr__pfet_01v8[id])
-echo "qp_offset_mv = $&dq_p"
-echo "qn_offset_mv = $&dq_n"
-echo "mp13_na = $&i13"
 
 * differential gain, band and loop gain T = v(fb) / (v(in) - v(fb)), differential
 ac dec 20 1e-5 1e7
