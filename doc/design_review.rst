@@ -353,8 +353,7 @@ Findings of the second design point
      - open; the bound is kept because it errs on the safe side, and it sizes the output pmos at
        4 x 5/4 um where 5/1 um would serve
      - ``test_output_pmos_psrr_bound_holds``, and the listed miss
-       ``test_output_pmos_psrr_term_agrees_with_a_second_simulation``
-       (``stagm:sizer:psrr_output_term``).
+       ``test_output_pmos_psrr_term_agrees_with_a_second_simulation``, an expected failure.
 
 Pseudo-resistor leakage study
 -----------------------------

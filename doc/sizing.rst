@@ -165,7 +165,9 @@ standard deviations of the kit's mismatch model. It takes the shortest output pm
 leaves out the output nmos, which carry the pmos currents and so cancel most of the term, and the
 common-mode loop, which moves the gates with the supply. ngspice with 1 mV in series with MP14's
 gate gives 99.3 dB at tt where the bound reads 83.7 dB, so the output pmos are 4 x 5/4 um where
-5/1 um would serve (95.1 dB in ngspice). The miss stays listed as ``stagm:sizer:psrr_output_term``.
+5/1 um would serve (95.1 dB in ngspice). The miss stays in ``tests/test_output_stage.py`` as a
+listed expected failure. It is a miss of the project's own model, not of a specification row, so
+it has no row of its own on ``signoff/pending``, which holds only the locked rows.
 
 Headroom
 --------
@@ -309,7 +311,8 @@ Open items
 - The flicker corner (66 Hz) misses the 1 Hz target (``stagm:sizer:flicker_corner_hz``).
 - The common-mode loop is unstable at every corner, because the CMFB is unchanged in this design
   point. Its redesign is the next step (``ina:spec:cm_loop_pm_deg``).
-- The output pmos PSRR term is a bound 15 dB under ngspice (``stagm:sizer:psrr_output_term``).
+- The output pmos PSRR term is a bound 15 dB under ngspice (the expected failure
+  ``test_output_pmos_psrr_term_agrees_with_a_second_simulation``).
 - Start-up from either rail is not benched (``stagm:bench:tran:startup``).
 - The cells ``ina_quad_p`` and ``ina_mim_array`` still have the provisional sizes of
   ``design/ina_cells.toml``, not those of the design point.

@@ -144,7 +144,7 @@ def test_output_pmos_psrr_bound_holds(offset_psrr):
     assert offset_psrr >= DESIGN["prediction"]["psrr_output_1mv_db"] - 1
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss stagm:sizer:psrr_output_term: the bound reads 15 dB under "
+@pytest.mark.xfail(strict=True, reason="listed miss: the sizer's bound reads 15 dB under "
                                        "ngspice, because the output nmos cancel most of the pmos term")
 def test_output_pmos_psrr_term_agrees_with_a_second_simulation(offset_psrr):
     predicted = DESIGN["prediction"]["psrr_output_1mv_db"]
