@@ -12,51 +12,76 @@ cl1 outp 0 5p
 cl2 outn 0 5p
 xdut vdd 0 inp inn outp outn vcm vocm ibias rst rstq ina
 
-* the working state, found as in the ac bench
+* The amplifier has a rail state with rst low, both outputs and both feedback nodes at vdd (second
+* review, case 1), so a plain operating point can land in it. Its common-mode loop integrates the error
+* on vk with a dc gain near 1e5, through nodes (cms, fbp, fbn) whose only dc paths are pseudo-resistors
+* of a few femtosiemens at 0 C, and Newton's method finds that balance from nodesets at some corners and
+* not at others. signoff runs ngspice in its HSPICE mode, in which every analysis and every point of a
+* dc sweep solves its operating point afresh from the nodesets. The control section therefore finds the
+* working state with aids that carry no current at it:
+* - bhp and bhn hold the feedback nodes' common mode at vcm, so that the rail state is no solution while
+*   they act;
+* - the same sources and bfc tie the feedback nodes' difference and cms to the outputs' difference and
+*   average through 1 uS, which is what their pseudo-resistors do at dc;
+* - bhk draws vk towards its own last level through a conductance stepped from 1 uS down to zero, so
+*   that the integrator settles step by step.
+* Each step's state becomes the nodesets of the next. All aids are then removed, the operating point is
+* solved once more from the last nodesets, and the run stops unless that is the working state.
 .param ns_fbp = 0.71 ns_fbn = 0.71 ns_outp = 0.71 ns_outn = 0.71 ns_cms = 0.71 ns_a1 = 0.96
 + ns_a2 = 0.96 ns_b1 = 0.55 ns_b2 = 0.55 ns_vcm = 0.71 ns_abp = 0.71 ns_vt = 0.22
 + ns_qp = {vdd - 0.8} ns_qn = {vdd - 0.8} ns_rq = {vdd - 0.8} ns_vbp = {vdd - 0.9} ns_sni = 0.22
-+ ns_snf = 0.22 ns_spi = 1.2 ns_spf = 1.2 ns_cmc = 0.42
++ ns_snf = 0.22 ns_spi = 1.2 ns_spf = 1.2 ns_vk = 0.56 ns_cns = 0.23 ns_cnr = 0.23
++ ns_cpd = {vdd - 0.64} ns_spc = 1.07 ns_rfp = 0.71 ns_rfn = 0.71 ns_cmrp = 0.71 ns_cmrn = 0.71
 .nodeset v(xdut.fbp) = {ns_fbp} v(xdut.fbn) = {ns_fbn} v(outp) = {ns_outp} v(outn) = {ns_outn}
 + v(xdut.cms) = {ns_cms} v(xdut.a1) = {ns_a1} v(xdut.a2) = {ns_a2} v(xdut.b1) = {ns_b1}
 + v(xdut.b2) = {ns_b2} v(vcm) = {ns_vcm} v(xdut.abp) = {ns_abp} v(xdut.vt) = {ns_vt}
 + v(xdut.qp) = {ns_qp} v(xdut.qn) = {ns_qn} v(xdut.rq) = {ns_rq} v(xdut.vbp) = {ns_vbp}
 + v(xdut.sni) = {ns_sni} v(xdut.snf) = {ns_snf} v(xdut.spi) = {ns_spi} v(xdut.spf) = {ns_spf}
-+ v(xdut.cmc) = {ns_cmc}
-.param g_hold = 0
-.param hold = 0.71
++ v(xdut.vk) = {ns_vk} v(xdut.cns) = {ns_cns} v(xdut.cnr) = {ns_cnr} v(xdut.cpd) = {ns_cpd}
++ v(xdut.spc) = {ns_spc} v(xdut.rfp) = {ns_rfp} v(xdut.rfn) = {ns_rfn} v(xdut.cmrp) = {ns_cmrp}
++ v(xdut.cmrn) = {ns_cmrn}
+.param g_hold = 0 hold = 0.71 g_follow = 0 g_k = 0 hold_k = 0.56
 bhp 0 xdut.fbp i = g_hold * (hold - (v(xdut.fbp) + v(xdut.fbn)) / 2)
++ + g_follow * (v(outp) - v(outn) - v(xdut.fbp) + v(xdut.fbn)) / 2
 bhn 0 xdut.fbn i = g_hold * (hold - (v(xdut.fbp) + v(xdut.fbn)) / 2)
++ - g_follow * (v(outp) - v(outn) - v(xdut.fbp) + v(xdut.fbn)) / 2
+bfc 0 xdut.cms i = g_follow * ((v(outp) + v(outn)) / 2 - v(xdut.cms))
+bhk 0 xdut.vk i = g_k * (hold_k - v(xdut.vk))
 
 .control
 set noaskquit
 set num_threads = 1
 
-* the working state: the feedback common mode held at the output common mode, which a few steps of
-* the hold level find, then every nodeset at that state and the servo off
+* the working state: the aids on, vk's conductance stepped down with every state copied into the
+* nodesets, then the aids off and one more operating point from those nodesets
 alterparam g_hold = 1e-3
+alterparam g_follow = 1e-6
 let level = 0.71
-repeat 6
+foreach g_step 1e-6 1e-7 1e-8 1e-9 1e-10 1e-11 1e-12 0 0
+  alterparam g_k = $g_step
   alterparam hold = $&level
   reset
   op
-  let level = (v(outp) + v(outn)) / 2
-end
-foreach node fbp fbn cms a1 a2 b1 b2 abp vt qp qn rq vbp sni snf spi spf cmc
-  let value = v(xdut.$node)
-  alterparam ns_$node = $&value
-end
-foreach node outp outn vcm
-  let value = v($node)
-  alterparam ns_$node = $&value
+  foreach node fbp fbn cms a1 a2 b1 b2 abp vt qp qn rq vbp sni snf spi spf vk cns cnr cpd spc rfp rfn cmrp cmrn
+    let value = v(xdut.$node)
+    alterparam ns_$node = $&value
+  end
+  foreach node outp outn vcm
+    let value = v($node)
+    alterparam ns_$node = $&value
+  end
+  let value = v(xdut.vk)
+  alterparam hold_k = $&value
+  let level = v(vcm)
 end
 alterparam g_hold = 0
+alterparam g_follow = 0
 reset
 op
 let common = (v(outp) + v(outn)) / 2
 let span = v(xdut.a1) - v(xdut.b1)
 if abs(common - v(vcm)) > 0.15 | span < 0.1
-  echo "the servo's state does not hold without it"
+  echo "the working state does not hold without the aids"
   quit 1
 end
 
@@ -77,6 +102,15 @@ let vds_mnt1 = v(xdut.sni)
 let vds_mnt2 = v(xdut.snf)
 print vds_mpt1 vds_mpt2 vds_mp1 vds_mp2 vds_mp3 vds_mp4 vds_mp11 vds_mp12
 print vds_mn1 vds_mn2 vds_mn3 vds_mn4 vds_mnt1 vds_mnt2
+* VDS of the cmfb's devices that carry its signal: tail, pair fingers into the mirrors and into b1,
+* the mirror outputs on vk and the correction sink's stack
+let vds_mptc = {vdd} - v(xdut.spc)
+let vds_mpc1m = v(xdut.spc) - v(xdut.cns)
+let vds_mpcb1 = v(xdut.spc) - v(xdut.b1)
+let vds_mpcx = {vdd} - v(xdut.vk)
+let vds_mncm = v(xdut.vk)
+let vds_mnk1 = v(xdut.b1)
+print vds_mptc vds_mpc1m vds_mpcb1 vds_mpcx vds_mncm vds_mnk1
 * the levels that set them
 let vcm_v = v(vcm)
 let vout_cm_v = (v(outp) + v(outn)) / 2

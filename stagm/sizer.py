@@ -26,14 +26,35 @@ ITAIL = 300e-9
 IQ = 100e-9
 IREPLICA = 25e-9
 
-# bias units carry IREF each; tails and mirrors are whole multiples of them
+# bias units carry IREF each; tails and mirrors are whole multiples of them. Each nmos tail has one
+# unit less than a pmos tail, beside a trim finger, and the cmfb's correction sinks carry the rest
+# from each node B.
 TAIL_UNITS = 12
-FIXED_UNITS = 9
-STEER_UNITS = 3
-CMFB_DIODE_UNITS = 2
-CMFB_TAIL_UNITS = 4
+N_TAIL_UNITS = 11
+# the trim finger, 5/20 um on the unit's gate, carries about a quarter of a unit, so each correction
+# sink carries about one unit. More current would add shot noise beyond the cmfb's noise budget, and
+# less would leave the sinks without range in some mismatch samples, where the pmos tails' mirror
+# error against the nmos tails' reaches 10 nA.
+TRIM_L = 20.0
+CORRECTION_A = IREF
+
+# the cmfb: an lvt pmos pair on two units of tail current, every finger alike. On the reference side
+# CMFB_PROPORTIONAL fingers feed each node B directly, the proportional path. CMFB_MIRROR fingers of
+# each side feed a mirror whose diode has CMFB_DIVISION units against its output's one, and the two
+# outputs meet on vk, the integrator, whose charge drives the correction sinks. The rest go to vss.
+# A side's signal current is shared by its fingers, so the proportional path takes
+# CMFB_PROPORTIONAL / CMFB_SIDE of it and the integrator CMFB_MIRROR / CMFB_DIVISION of one finger's.
+CMFB_TAIL_UNITS = 2
+CMFB_SIDE = 16
+CMFB_PROPORTIONAL = 2
+CMFB_MIRROR = 1
+CMFB_DIVISION = 8
 # the replica tail under vcm sinks the two replicas of the nmos input device and the follower
 LEVEL_TAIL_UNITS = 3
+# the pmos bias diode and the cascoded mirror that feeds it: four units each, so that their mismatch
+# against the tails, which scales every pmos tail against every nmos tail, stays well inside the
+# correction sinks' current
+BIAS_UNITS = 4
 # the reference's cascode diode runs at a quarter of the unit density, which leaves the mirror's
 # cascode more VDS under the pmos bias diode
 CASCODE_UNITS = 4
@@ -43,25 +64,30 @@ LONG = 20.0
 
 # noise budget of the architecture, uVrms from 1 Hz to 350 Hz
 BAND = (1.0, 350.0)
-BUDGET = {"gm_in": 2.0, "gm_fb": 2.0, "rfb": 1.0}
+BUDGET = {"gm_in": 2.0, "gm_fb": 2.0, "rfb": 1.0, "cmfb": 0.5}
 
 LOAD = 5e-12
 MIM_UNIT = 10.0
 GAIN_SPARE_DB = 0.3
 BW_FACTOR = 2.0
 PM_MIN_DEG = 60.0
+# the common-mode loop's margin that the sizer keeps at every corner, beside the locked row's 45 degrees,
+# for the model's error and the mismatch samples; and the least ratio of the cmfb's dc transconductance
+# to the positive common-mode loop that the feedback pair closes through Rfb
+CM_PM_MIN_DEG = 65.0
+CM_DC_RATIO = 10.0
 FC_LOW_MAX = 1.0
 
 # least VDS of every device of the stack at every corner, V
 HEADROOM = 0.15
 # offset of the output common mode over mismatch that the feedback pair's conditions allow for, V:
 # the cmfb pair's offset over the mismatch samples of the ac bench (doc/sizing.rst, headroom)
-CMFB_OFFSET = 0.02
+CMFB_OFFSET = 0.025
 
 # pmos bias units: the shortest length whose tail current moves over the supply range by no more
-# than this share of the cmfb's steering current
+# than this share of one correction sink's current, so the sinks keep most of their range either way
 PMOS_UNIT_LENGTHS = (2.0, 4.0, 8.0)
-SUPPLY_SHARE = 0.1
+SUPPLY_SHARE = 0.3
 
 # Cq: the least unit count that passes this share of node A's signal to the output pmos gate
 CQ_SHARE = 0.8
@@ -113,6 +139,12 @@ class Device:
     @property
     def area(self):
         return self.w * self.fingers * self.l * self.series
+
+
+# one finger of the cmfb pair, and one correction sink: six long nfet units in series, in moderate
+# inversion at one unit of current, so that its gm stays small
+CMFB_FINGER = Device(LVT, FINGER, 2.0)
+CORRECTION = Device(N, FINGER, LONG, 1, 6)
 
 
 def read_limits(path=LIMITS):
@@ -238,13 +270,25 @@ def _unit_devices(choice):
     devices = {
         "mnb": replace(unit_n, role="reference diode"),
         "mnbk": replace(unit_n, fingers=CASCODE_UNITS, role="reference cascode diode"),
-        "mnb2": replace(unit_n, role="pmos bias mirror"),
-        "mnb2k": replace(unit_n, role="pmos bias mirror cascode"),
-        "mpb": replace(unit_p, role="pmos bias diode"),
+        "mnb2": replace(unit_n, fingers=BIAS_UNITS, role="pmos bias mirror"),
+        "mnb2k": replace(unit_n, fingers=BIAS_UNITS, role="pmos bias mirror cascode"),
+        "mpb": replace(unit_p, fingers=BIAS_UNITS, role="pmos bias diode"),
         "mptc": replace(unit_p, fingers=CMFB_TAIL_UNITS, role="cmfb tail"),
-        "mncd": replace(unit_n, fingers=CMFB_DIODE_UNITS, role="cmfb diode"),
-        "mpc1": Device(LVT, FINGER, 4.0, 2, role="cmfb pair, sense side"),
-        "mpc2": Device(LVT, FINGER, 4.0, 2, role="cmfb pair, reference side"),
+        "mpc1": replace(CMFB_FINGER, fingers=CMFB_SIDE - CMFB_MIRROR, role="cmfb pair, sense side, to vss"),
+        "mpc1m": replace(CMFB_FINGER, fingers=CMFB_MIRROR, role="cmfb pair, sense side, into its mirror"),
+        "mpc2": replace(CMFB_FINGER, fingers=CMFB_SIDE - CMFB_MIRROR - 2 * CMFB_PROPORTIONAL,
+                        role="cmfb pair, reference side, to vss"),
+        "mpc2m": replace(CMFB_FINGER, fingers=CMFB_MIRROR, role="cmfb pair, reference side, into its mirror"),
+        "mpcb1": replace(CMFB_FINGER, fingers=CMFB_PROPORTIONAL, role="cmfb pair, reference side, into b1"),
+        "mpcb2": replace(CMFB_FINGER, fingers=CMFB_PROPORTIONAL, role="cmfb pair, reference side, into b2"),
+        "mncs": replace(unit_n, fingers=CMFB_DIVISION, role="cmfb sense-side mirror diode"),
+        "mncx": replace(unit_n, role="cmfb sense-side mirror output"),
+        "mpcd": replace(unit_p, role="cmfb pmos mirror diode"),
+        "mpcx": replace(unit_p, role="cmfb pmos mirror output into vk"),
+        "mncr": replace(unit_n, fingers=CMFB_DIVISION, role="cmfb reference-side mirror diode"),
+        "mncm": replace(unit_n, role="cmfb reference-side mirror output from vk"),
+        "mnk1": replace(CORRECTION, role="cmfb correction sink from b1"),
+        "mnk2": replace(CORRECTION, role="cmfb correction sink from b2"),
         "mprs": replace(unit_p, role="nmos replica source"),
         "mpva": replace(unit_p, role="level diode source"),
         "mnva": Device(N, FINGER, LONG, 1, 6, role="level diode"),
@@ -260,8 +304,8 @@ def _unit_devices(choice):
     }
     for side, stage in ((1, "input"), (2, "feedback")):
         devices[f"mpt{side}"] = replace(unit_p, fingers=TAIL_UNITS, role=f"{stage} pmos tail")
-        devices[f"mnt{side}"] = replace(unit_n, fingers=FIXED_UNITS, role=f"{stage} nmos tail, fixed part")
-        devices[f"mnc{side}"] = replace(unit_n, fingers=STEER_UNITS, role=f"{stage} nmos tail, cmfb part")
+        devices[f"mnt{side}"] = replace(unit_n, fingers=N_TAIL_UNITS, role=f"{stage} nmos tail")
+        devices[f"mnu{side}"] = replace(unit_n, l=TRIM_L, role=f"{stage} nmos tail, trim finger")
     for name, stage in (("1", "input"), ("2", "input"), ("3", "feedback"), ("4", "feedback")):
         devices[f"mp{name}"] = replace(choice.input_p, role=f"{stage} pair pmos")
         devices[f"mn{name}"] = replace(choice.input_n, role=f"{stage} pair nmos")
@@ -285,6 +329,8 @@ def _unit_devices(choice):
         devices[name] = replace(pair, role="output gate pseudo-resistor")
     for name in ("msp", "msn", "mop", "mon"):
         devices[name] = Device(P, RFB_W, SWITCH_L, role="reset switch")
+    for name in ("mscp", "mscn"):
+        devices[name] = Device(P, RFB_W, SWITCH_L, role="reset switch across the cmfb sense pair")
     for name in ("msqp", "msqn"):
         devices[name] = Device(P, RFB_W, SWITCH_L, role="output gate preset switch")
     for name, signal in (("mpi", "rst"), ("mpiq", "rstq")):
@@ -357,16 +403,43 @@ def _p_side(models, design, tail, pair, gate, vdd, vsg_b, a):
     return current, source
 
 
-def _n_side(models, design, fixed, steer, pair, gate, vb, vcmc, b):
+def _n_side(models, design, tail, trim, pair, gate, vb, b):
     source = gate - 0.5
     current = 0.0
     for _ in range(4):
         low = max(source, 0.0)
-        current = (models.current(design.device(fixed), vb, low)
-                   + models.current(design.device(steer), vcmc, low))
+        current = models.current(design.device(tail), vb, low) + models.current(design.device(trim), vb, low)
         vgs = models.vgs(design.device(pair), current / 2, b - low, low)
         source = gate - vgs
     return current, source
+
+
+def _cmfb(models, design, vdd, vsg_b, vcm):
+    """The cmfb pair's common source, each finger's current and the mirror diodes' gate voltage, with both
+    inputs at vcm."""
+    finger = design.device("mpc2")
+    spc = vcm + 0.4
+    for _ in range(5):
+        tail = models.current(design.device("mptc"), vsg_b, vdd - spc)
+        each = tail / 2 / CMFB_SIDE
+        spc = vcm + models.vgs(replace(finger, fingers=1), each, spc, vdd - spc)
+    mirrored = each * CMFB_MIRROR
+    cns = models.vgs(design.device("mncs"), mirrored, 0.4)
+    cns = models.vgs(design.device("mncs"), mirrored, cns)
+    cnr = cns
+    return {"spc": spc, "tail": tail, "finger": each, "cns": cns, "cnr": cnr,
+            "proportional": each * CMFB_PROPORTIONAL}
+
+
+def _integrator(models, design, vdd, cmfb, vk):
+    """Current that the pmos mirror puts into vk less what the nmos mirror takes, with the pair balanced."""
+    sink = models.current(design.device("mncx"), cmfb["cns"], 0.5)
+    cpd = vdd - models.vgs(design.device("mpcd"), sink, 0.5)
+    cpd = vdd - models.vgs(design.device("mpcd"), sink, vdd - cpd)
+    sink = models.current(design.device("mncx"), cmfb["cns"], cpd)
+    source = models.current(design.device("mpcx"), vdd - cpd, vdd - vk)
+    taken = models.current(design.device("mncm"), cmfb["cnr"], vk)
+    return source - taken, cpd
 
 
 def _node_a(models, design, corner, half, abp, abn, b, top):
@@ -401,49 +474,27 @@ def operate(models, design, corner):
     vcm, abp, abn, rq = nodes["vcm"], nodes["abp"], nodes["abn"], nodes["rq"]
     out = vcm
     a, b = vcm + 0.3, 0.55
-    vcmc = vb
     previous = None
     for step in range(SETTLE_STEPS):
-        first = step == 0
         in_p, spi = _p_side(models, design, "mpt1", "mp1", vcm, vdd, vsg_b, a)
         fb_p, spf = _p_side(models, design, "mpt2", "mp3", out, vdd, vsg_b, a)
         pushed = in_p + fb_p
-
-        def balance(control):
-            sunk = (_n_side(models, design, "mnt1", "mnc1", "mn1", vcm, vb, control, b)[0]
-                    + _n_side(models, design, "mnt2", "mnc2", "mn3", out, vb, control, b)[0])
-            return sunk - pushed
-
-        # bracket the control voltage, from the last solution once there is one
-        low = max(vb - 0.3, 0.05) if first else max(vcmc - 0.02, 0.05)
-        while balance(low) > 0:
-            if low <= 0.05:
-                raise SizingError(f"corner {corner.name}: the fixed nmos tails sink more than the pmos tails "
-                                  "push, so the cmfb cannot balance them")
-            low = max(low - 0.1, 0.05)
-        for _ in range(40):
-            high = low + (0.05 if first else 0.02)
-            if balance(high) > 0:
-                break
-            low = high
-        else:
-            raise SizingError(f"corner {corner.name}: the cmfb part of the nmos tails cannot sink what the "
-                              "pmos tails push")
-        vcmc = _solve(balance, low, high, f"the cmfb control voltage at {corner.name}")
-        in_n, sni = _n_side(models, design, "mnt1", "mnc1", "mn1", vcm, vb, vcmc, b)
-        fb_n, snf = _n_side(models, design, "mnt2", "mnc2", "mn3", out, vb, vcmc, b)
-
-        diode = models.current(design.device("mncd"), vcmc, vcmc)
-        spc = vcm + 0.5
-        for _ in range(4):
-            tail = models.current(design.device("mptc"), vsg_b, vdd - spc)
-            if diode >= tail:
-                raise SizingError(f"corner {corner.name}: the cmfb needs {diode * 1e9:.0f} nA on its sense side "
-                                  f"but its tail gives {tail * 1e9:.0f} nA")
-            vsg_ref = models.vgs(design.device("mpc2"), tail - diode, spc, vdd - spc)
-            spc = vcm + vsg_ref
-        vsg_sense = models.vgs(design.device("mpc1"), diode, spc - vcmc, vdd - spc)
-        out = spc - vsg_sense
+        in_n, sni = _n_side(models, design, "mnt1", "mnu1", "mn1", vcm, vb, b)
+        fb_n, snf = _n_side(models, design, "mnt2", "mnu2", "mn3", out, vb, b)
+        cmfb = _cmfb(models, design, vdd, vsg_b, vcm)
+        # each node B takes half of both pmos pairs' current and the proportional fingers' current; its
+        # nmos pair devices and its correction sink carry it away
+        correction = pushed / 2 + cmfb["proportional"] - (in_n + fb_n) / 2
+        if correction <= 0:
+            raise SizingError(f"corner {corner.name}: the nmos tails sink more than the pmos tails and the cmfb's "
+                              "proportional path push, so the correction sinks have nothing to carry")
+        vk = models.vgs(design.device("mnk1"), correction, b)
+        # the integrator settles where its mirrors balance on vk; the current they leave over at a balanced
+        # pair moves the sensed common mode by that current over the integrator's transconductance
+        excess, cpd = _integrator(models, design, vdd, cmfb, vk)
+        front = models.small(replace(design.device("mpc2"), fingers=1), cmfb["spc"] - vcm, cmfb["spc"],
+                             vdd - cmfb["spc"])["gm"] * CMFB_MIRROR / CMFB_DIVISION
+        out = vcm + excess / front
 
         # the output pmos carries what its gate level rq gives it, and the nmos matches it through b
         quiescent = models.current(design.device("mp13"), vdd - rq, vdd - out)
@@ -456,8 +507,9 @@ def operate(models, design, corner):
     else:
         raise SizingError(f"corner {corner.name}: the operating point did not settle in {SETTLE_STEPS} steps")
 
+    spc, cns, cnr = cmfb["spc"], cmfb["cns"], cmfb["cnr"]
     nodes.update({"spi": spi, "spf": spf, "sni": sni, "snf": snf, "a": a, "b": b, "out": out,
-                  "cmc": vcmc, "spc": spc, "qp": rq})
+                  "spc": spc, "cns": cns, "cnr": cnr, "cpd": cpd, "vk": vk, "qp": rq})
     vx, vt = nodes["vx"], nodes["vt"]
     # source-referred magnitudes: vgs, vds, vsb
     bias = {
@@ -472,7 +524,7 @@ def operate(models, design, corner):
         "mp3": (spf - out, spf - a, vdd - spf), "mp4": (spf - out, spf - a, vdd - spf),
         "mn1": (vcm - sni, b - sni, sni), "mn2": (vcm - sni, b - sni, sni),
         "mn3": (out - snf, b - snf, snf), "mn4": (out - snf, b - snf, snf),
-        "mnt1": (vb, sni, 0), "mnc1": (vcmc, sni, 0), "mnt2": (vb, snf, 0), "mnc2": (vcmc, snf, 0),
+        "mnt1": (vb, sni, 0), "mnt2": (vb, snf, 0), "mnu1": (vb, sni, 0), "mnu2": (vb, snf, 0),
         "mp11": (a - abp, a - b, 0), "mp12": (a - abp, a - b, 0),
         "mn11": (abn - b, a - b, b), "mn12": (abn - b, a - b, b),
         "mnr1": (nodes["rn"], nodes["rn"], 0), "mnr2": (abn - nodes["rn"], abn - nodes["rn"], nodes["rn"]),
@@ -480,8 +532,12 @@ def operate(models, design, corner):
         "mpq": (vdd - rq, vdd - rq, 0), "mnq": (vb, rq, 0),
         "mp13": (vdd - rq, vdd - out, 0), "mp14": (vdd - rq, vdd - out, 0),
         "mn13": (b, out, 0), "mn14": (b, out, 0),
-        "mptc": (vsg_b, vdd - spc, 0), "mpc1": (spc - out, spc - vcmc, vdd - spc),
-        "mpc2": (spc - vcm, spc, vdd - spc), "mncd": (vcmc, vcmc, 0),
+        "mptc": (vsg_b, vdd - spc, 0), "mpc1": (spc - out, spc, vdd - spc),
+        "mpc1m": (spc - out, spc - cns, vdd - spc), "mpc2": (spc - vcm, spc, vdd - spc),
+        "mpc2m": (spc - vcm, spc - cnr, vdd - spc), "mpcb1": (spc - vcm, spc - b, vdd - spc),
+        "mpcb2": (spc - vcm, spc - b, vdd - spc), "mncs": (cns, cns, 0), "mncx": (cns, cpd, 0),
+        "mpcd": (vdd - cpd, vdd - cpd, 0), "mpcx": (vdd - cpd, vdd - vk, 0), "mncr": (cnr, cnr, 0),
+        "mncm": (cnr, vk, 0), "mnk1": (vk, b, 0), "mnk2": (vk, b, 0),
     }
     devices = {}
     for name, (vgs, vds, vsb) in bias.items():
@@ -509,7 +565,8 @@ SHIFTED = (
 )
 
 # devices outside the stack that must also keep their VDS, diodes excepted
-OTHERS = ("mnb2", "mnb2k", "mprs", "mpva", "mnvb", "mnvt", "mpv", "mpa", "mnq", "mp13", "mn13", "mptc", "mpc1", "mpc2")
+OTHERS = ("mnb2", "mnb2k", "mprs", "mpva", "mnvb", "mnvt", "mpv", "mpa", "mnq", "mp13", "mn13", "mptc", "mpc1m",
+          "mpc2m", "mpcb1", "mncx", "mpcx", "mncm", "mnk1")
 
 
 def margins(point, corner, offset=CMFB_OFFSET):
@@ -612,8 +669,12 @@ def noise_terms(point, conductance, ct, corner, quarter=None):
     def pair(p, n):
         return 2 * (p["gm"] ** 2 * gate_noise(p, FREQUENCIES) + n["gm"] ** 2 * gate_noise(n, FREQUENCIES)) / gm_in ** 2
 
+    # each node B takes the noise of its correction sink and of its proportional fingers
+    sink, fingers = devices["mnk1"], devices["mpcb1"]
+    cmfb = 2 * (sink["gm"] ** 2 * gate_noise(sink, FREQUENCIES)
+                + fingers["gm"] ** 2 * gate_noise(fingers, FREQUENCIES)) / gm_in ** 2
     return {"gm_in": pair(p_in, devices["mn1"]), "gm_fb": pair(devices["mp3"], devices["mn3"]),
-            "rfb": 2 * kt4 * conductance / (2 * math.pi * FREQUENCIES * ct) ** 2}
+            "rfb": 2 * kt4 * conductance / (2 * math.pi * FREQUENCIES * ct) ** 2, "cmfb": cmfb}
 
 
 def flicker_corner(point):
@@ -635,17 +696,41 @@ def gate_share(point, caps, unit):
     return cq / (cq + cv + point["devices"]["mp13"]["cgg"])
 
 
+# gate-drain capacitance of the output pmos in saturation, F per um of width: 0.36 fF for one 5/4 um
+# pfet_01v8 finger in an ngspice ac run at tt, 37 C (tests/test_output_stage.py repeats it). The
+# tables hold the total gate capacitance only, and this small capacitance, multiplied by the output
+# stage's gain, is the larger part of the gate's load below the output pole.
+GATE_DRAIN_F_PER_UM = 7.2e-17
+
+
+def miller_share(point, caps, unit, width=None):
+    """Share of node A's signal on the output pmos gate below the output pole, where the output swings
+    by the stage's gain against the gate and the gate-drain capacitance draws that much more current."""
+    devices = point["devices"]
+    cq, cv = caps["cqp"] * unit, caps["cvp"] * unit
+    width = OUTPUT_P.w * OUTPUT_P.fingers if width is None else width
+    gate, cgd = devices["mp13"]["cgg"], GATE_DRAIN_F_PER_UM * width
+    g_out = devices["mp13"]["gds"] + devices["mn13"]["gds"]
+    share = cq / (cq + cv + gate)
+    for _ in range(40):
+        swing = (devices["mn13"]["gm"] / share + devices["mp13"]["gm"]) / g_out
+        share = cq / (cq + cv + gate + cgd * (1 + swing))
+    return share
+
+
 def response(point, caps, unit):
     """Loop and closed-loop figures of one corner from a two-pole model with the Miller zero."""
     devices = point["devices"]
     cfb, cd, cc = caps["cfbp"] * unit, (caps["cdp"] + caps["cdn"]) * unit, caps["ccp"] * unit
     gm_in = devices["mp1"]["gm"] + devices["mn1"]["gm"]
     gm_fb = devices["mp3"]["gm"] + devices["mn3"]["gm"]
-    g1 = sum(devices[name]["gds"] for name in ("mp1", "mp4", "mn1", "mn4"))
+    g1 = sum(devices[name]["gds"] for name in ("mp1", "mp4", "mn1", "mn4", "mnk1", "mpcb1"))
     # above the quasi-floating gate's corner the output pmos follows node A through Cq
     share = gate_share(point, caps, unit)
     gm_out = devices["mp13"]["gm"] * share + devices["mn13"]["gm"]
     g_out = devices["mp13"]["gds"] + devices["mn13"]["gds"]
+    # below the output pole the gate passes less of node A (miller_share), which sets the dc gain
+    low_share = miller_share(point, caps, unit)
     cp = devices["mp3"]["cgg"] + devices["mn3"]["cgg"]
     ct = cfb + 2 * cd + cp
     beta = cfb / ct
@@ -654,7 +739,7 @@ def response(point, caps, unit):
     c_gate = caps["cvp"] * unit + devices["mp13"]["cgg"]
     c_node = sum(devices[name]["cgg"] for name in ("mn13", "mp11", "mn11")) + cq * c_gate / (cq + c_gate)
     c_load = LOAD + caps["cmp"] * unit + cfb * (ct - cfb) / ct
-    second = gm_out / g_out
+    second = (devices["mp13"]["gm"] * low_share + devices["mn13"]["gm"]) / g_out
     dominant = g1 / (2 * math.pi * cc * (1 + second))
     pole = gm_out * cc / (2 * math.pi * (c_node * c_load + cc * (c_node + c_load)))
     zero = gm_out / (2 * math.pi * cc)
@@ -681,11 +766,68 @@ def response(point, caps, unit):
     unity = float(grid[crossing[0]])
     margin = 180 + math.degrees(np.angle(loop(unity)))
     return {"gm_in": gm_in, "gm_fb": gm_fb, "cp": cp, "ct": ct, "beta": beta, "g1": g1, "gm_out": gm_out,
-            "c_node": c_node, "share": share,
+            "c_node": c_node, "share": share, "low_share": low_share,
             "open_loop_db": 20 * math.log10(abs(loop(20.0)) / beta * gm_in / gm_fb),
             "loop_db": 20 * math.log10(abs(loop(20.0))), "gain_db": 20 * math.log10(reference),
             "bw_hz": bandwidth, "unity_hz": unity, "pm_deg": margin, "pole_hz": pole, "zero_hz": zero,
-            "dominant_hz": dominant}
+            "dominant_hz": dominant, "second": second}
+
+
+def cm_response(point, caps, unit, figures, conductance=0.0):
+    """Crossing and margin of the common-mode loop, and its dc ratio to the positive loop through Rfb.
+
+    A common-mode error e at the sense node drives each node B with G_P e through the proportional fingers
+    and, through the integrator on vk, with gm_k front e / (s C_k) from the correction sink; half of the
+    integrator's current passes two mirrors and half one. The sense capacitors divide the output common
+    mode onto the sense node against the sense fingers' gates. Current into node B reaches the output
+    through the first stage and the output stage of the differential loop's two-pole model. The feedback
+    pair's tails turn the feedback nodes' common mode into current out of the first stage, a positive loop.
+    The feedback nodes follow the output's common mode through Rfb (conductance, S) and Cfb against the
+    feedback pair's gates, so the positive loop is whole at dc and weak above the Rfb corner. The loop gain
+    is read as the ac bench reads it, from the response H
+    to the reference vocm and H0 = H at 1 Hz, as (H / H0) / (1 - H / H0).
+    """
+    devices = point["devices"]
+    proportional = devices["mpcb1"]["gm"] / 2
+    front = devices["mpc2m"]["gm"] / CMFB_DIVISION
+    sink = devices["mnk1"]
+    c_k = caps["ck"] * unit + 2 * sink["cgg"]
+    g_k = devices["mpcx"]["gds"] + devices["mncm"]["gds"]
+    sense = 2 * caps["cmp"] * unit
+    divider = sense / (sense + devices["mpc1"]["cgg"] + devices["mpc1m"]["cgg"])
+    poles = [devices[d]["gm"] / (2 * math.pi * (devices[d]["cgg"] + devices[o]["cgg"]))
+             for d, o in (("mncs", "mncx"), ("mpcd", "mpcx"), ("mncr", "mncm"))]
+    positive = (devices["mpt2"]["gds"] + devices["mnt2"]["gds"] + devices["mnu2"]["gds"]) / 2
+    dominant, pole, zero = figures["dominant_hz"], figures["pole_hz"], figures["zero_hz"]
+    c_fb = caps["cfbp"] * unit
+
+    def follow(f):
+        s = 1j * f
+        integrator = sink["gm"] * front / (2j * math.pi * f * c_k + g_k)
+        integrator *= 0.5 / ((1 + s / poles[0]) * (1 + s / poles[1])) + 0.5 / (1 + s / poles[2])
+        gain = proportional + integrator
+        plant = figures["second"] / figures["g1"] * (1 - s / zero) / ((1 + s / dominant) * (1 + s / pole))
+        follows = (conductance + 2j * math.pi * f * c_fb) / (conductance + 2j * math.pi * f * (c_fb + figures["cp"]))
+        return plant * gain / (1 + plant * (divider * gain - positive * follows))
+
+    low = follow(1.0)
+
+    def loop(f):
+        relative = follow(f) / low
+        return relative / (1 - relative)
+
+    grid = np.logspace(0.5, 7, 2601)
+    magnitude = np.abs(loop(grid))
+    above = np.nonzero(magnitude >= 1)[0]
+    if not len(above) or above[-1] == len(grid) - 1:
+        raise SizingError("the common-mode loop gain does not cross unity between 1 Hz and 10 MHz")
+    crossing = float(grid[above[-1]])
+    phase = math.degrees(np.angle(loop(crossing)))
+    dc = sink["gm"] * front / g_k
+    return {"cm_unity_hz": crossing, "cm_pm_deg": 180 + phase if phase < 0 else phase - 180,
+            "cm_proportional_s": proportional, "cm_integrator_s": front, "cm_divider": divider,
+            "cm_zero_hz": sink["gm"] * front / (2 * math.pi * c_k * proportional),
+            "cm_dc_ratio": dc / positive if positive > 0 else math.inf}
 
 
 def output_psrr_db(point, caps, unit, figures, gm_step, frequency=PSRR_FREQUENCY):
@@ -717,13 +859,13 @@ def tail_cmrr_db(point):
     devices = point["devices"]
     gm_p, gm_n = devices["mp1"]["gm"], devices["mn1"]["gm"]
     pmos = devices["mpt1"]["gds"] / devices["mpt1"]["id"]
-    nmos = (devices["mnt1"]["gds"] + devices["mnc1"]["gds"]) / (devices["mnt1"]["id"] + devices["mnc1"]["id"])
+    nmos = (devices["mnt1"]["gds"] + devices["mnu1"]["gds"]) / (devices["mnt1"]["id"] + devices["mnu1"]["id"])
     error = PAIR_OFFSET * (pmos * gm_p + nmos * gm_n) / (gm_p + gm_n)
     return -20 * math.log10(error)
 
 
 # branches that draw from vdd besides the output stage and the reference itself
-SUPPLIED = ("mnb2", "mpt1", "mpt2", "mprs", "mptc", "mpva", "mpv", "mpa", "mnvb", "mnq")
+SUPPLIED = ("mnb2", "mpt1", "mpt2", "mprs", "mptc", "mpcd", "mpcx", "mpva", "mpv", "mpa", "mnvb", "mnq")
 
 
 def supply_current(point):
@@ -760,17 +902,19 @@ def _pair_noise(p, n):
 
 
 def unit_length(models_by_corner, corners):
-    """The shortest pmos unit whose tail current moves over the supply range within its share of the steering.
+    """The shortest pmos unit whose tail current moves over the supply range within its share of the current
+    of one correction sink.
 
     Returns the length and, for each process and temperature, the tail's change in A.
     """
-    steering = STEER_UNITS * IREF
+    steering = CORRECTION_A
     supplies = sorted({corner.vdd for corner in corners})
     low, high = supplies[0], supplies[-1]
     for length in PMOS_UNIT_LENGTHS:
         unit_n = Device(N, FINGER, 4.0)
-        design = Design({"mnb": unit_n, "mnbk": replace(unit_n, fingers=CASCODE_UNITS), "mnb2": unit_n,
-                         "mnb2k": unit_n, "mpb": Device(P, FINGER, length),
+        design = Design({"mnb": unit_n, "mnbk": replace(unit_n, fingers=CASCODE_UNITS),
+                         "mnb2": replace(unit_n, fingers=BIAS_UNITS), "mnb2k": replace(unit_n, fingers=BIAS_UNITS),
+                         "mpb": Device(P, FINGER, length, BIAS_UNITS),
                          "mpt1": Device(P, FINGER, length, TAIL_UNITS)})
         changes = {}
         for corner in corners:
@@ -875,9 +1019,9 @@ def choose_devices(models_by_corner, corners):
     return {"window_v": least, "choice": choice, "pair_noise_uvrms": noise, "supply_change_a": changes}
 
 
-def _capacitors(cfb, cd, cc, sense, cq, cv):
+def _capacitors(cfb, cd, cc, sense, cq, cv, ck=0):
     return {"cfbp": cfb, "cfbn": cfb, "cdp": (cd + 1) // 2, "cdn": cd // 2, "ccp": cc, "ccn": cc,
-            "cmp": sense, "cmn": sense, "cqp": cq, "cqn": cq, "cvp": cv, "cvn": cv}
+            "cmp": sense, "cmn": sense, "cqp": cq, "cqn": cq, "cvp": cv, "cvn": cv, "ck": ck}
 
 
 SENSE_UNITS = 2
@@ -925,6 +1069,18 @@ def _feedback_capacitors(points, corners, rows, unit, cfb, cp, cq, cv):
         raise SizingError(f"the gain spans {gain_low:.2f} dB to {gain_high:.2f} dB over the corners, "
                           f"which leaves less than {GAIN_SPARE_DB} dB inside {low:g} dB to {high:g} dB")
     return _capacitors(cfb, cd, cc, SENSE_UNITS, cq, cv)
+
+
+def _correction_capacitor(points, corners, caps, unit, conductance):
+    """The least Ck on vk that keeps the common-mode loop's margin at every corner."""
+    for units in range(0, MAX_UNITS + 1):
+        trial = dict(caps, ck=units)
+        worst = min(cm_response(points[corner.name], trial, unit, response(points[corner.name], trial, unit),
+                                conductance[corner.name])["cm_pm_deg"] for corner in corners)
+        if worst >= CM_PM_MIN_DEG:
+            return trial
+    raise SizingError(f"no Ck up to {MAX_UNITS} units gives the common-mode loop {CM_PM_MIN_DEG:g} degrees at "
+                      "every corner")
 
 
 def _gm_steps(models, points, design, corners):
@@ -981,6 +1137,7 @@ def size(limits=LIMITS, folder=lookup.TABLES, log=None):
     chosen = choose_devices(models, corners)
     conductance = {corner.name: rfb_conductance(corner, folder) for corner in corners}
     design, points, caps, psrr, psrr_spread = _output_stage(models, corners, rows, unit, conductance, chosen)
+    caps = _correction_capacitor(points, corners, caps, unit, conductance)
     table = {corner.name: margins(points[corner.name], corner) for corner in corners}
     check_headroom(table)
     cfb = caps["cfbp"]
@@ -992,6 +1149,7 @@ def size(limits=LIMITS, folder=lookup.TABLES, log=None):
     for corner in corners:
         point = points[corner.name]
         figures = response(point, caps, unit)
+        common = cm_response(point, caps, unit, figures, conductance[corner.name])
         terms = noise_terms(point, conductance[corner.name], figures["ct"], corner)
         total = sum(terms.values())
         device = point["devices"]["mp1"]
@@ -1006,7 +1164,9 @@ def size(limits=LIMITS, folder=lookup.TABLES, log=None):
             "fc_low_hz": conductance[corner.name] / (2 * math.pi * cfb * unit),
             "gate_corner_hz": gate_corner_hz(point, caps, unit, conductance[corner.name]),
             "psrr_output_db": psrr[corner.name][0], "gate_to_supply": psrr[corner.name][1],
-            "tail_cmrr_db": tail_cmrr_db(point), "margins": table[corner.name]}
+            "tail_cmrr_db": tail_cmrr_db(point), "margins": table[corner.name], "common": common,
+            "noise_cmfb_uvrms": _integrate(terms["cmfb"]) * 1e6,
+            "correction_a": point["devices"]["mnk1"]["id"]}
     _check_rows(rows, results, corners)
     return {"corners": corners, "design": design, "capacitors": caps, "unit_f": unit, "points": points,
             "results": results, "chosen": chosen, "conductance": conductance, "limits": Path(limits),
@@ -1025,6 +1185,14 @@ def _check_rows(rows, results, corners):
                                   f"specification's {side} of {limit:g}")
     floor = rows["cmrr_cold_db"]["min"] + TAIL_CMRR_SPARE_DB if "cmrr_cold_db" in rows else None
     for corner in corners:
+        entry = results[corner.name]
+        if entry["noise_cmfb_uvrms"] > BUDGET["cmfb"]:
+            raise SizingError(f"the cmfb's correction sinks and proportional fingers add "
+                              f"{entry['noise_cmfb_uvrms']:.3f} uVrms at {corner.name}, over the budget of "
+                              f"{BUDGET['cmfb']} uVrms")
+        if entry["common"]["cm_dc_ratio"] < CM_DC_RATIO:
+            raise SizingError(f"the cmfb's dc transconductance is {entry['common']['cm_dc_ratio']:.3g} times the "
+                              f"positive common-mode loop's at {corner.name}, under {CM_DC_RATIO:g}")
         if floor is not None and results[corner.name]["tail_cmrr_db"] < floor:
             raise SizingError(f"cmrr_cold_db: the tails leave {results[corner.name]['tail_cmrr_db']:.1f} dB at "
                               f"{corner.name} with {PAIR_OFFSET * 1e3:g} mV of pair offset, under "
@@ -1083,9 +1251,13 @@ def design_text(result, command):
         "rfb_reset_switch": f"{P} of {RFB_W:g}/{SWITCH_L:g} um in the same well, counted as a second pair",
         "output_gate": f"{P} pair of {RFB_W:g}/{RFB_L:g} um and a preset switch of {RFB_W:g}/{SWITCH_L:g} um "
                        "from each output pmos gate to rq, in one well on rq",
-        "cmfb_sense": f"{P} pairs of {RFB_W:g}/{RFB_L:g} um, wells on the outputs",
+        "cmfb_sense": f"{P} pairs of {RFB_W:g}/{RFB_L:g} um and a reset switch of {RFB_W:g}/{SWITCH_L:g} um "
+                      "across each, wells on the outputs",
+        "cmfb": f"lvt pair of {CMFB_SIDE} fingers a side on {CMFB_TAIL_UNITS} unit of tail; {CMFB_PROPORTIONAL} "
+                f"reference fingers into each node B, {CMFB_MIRROR} of each side into the mirrors that "
+                "integrate on vk; correction sinks from each node B on vk",
         "mim_unit_f": _float(unit), "mim_unit_um": MIM_UNIT,
-        "reference_a": IREF, "tail_a": ITAIL, "quiescent_target_a": IQ,
+        "reference_a": IREF, "tail_a": ITAIL, "nmos_tail_a": N_TAIL_UNITS * IREF, "quiescent_target_a": IQ,
         "pmos_unit_l_um": choice.unit_l, "headroom_floor_v": HEADROOM, "cmfb_offset_v": CMFB_OFFSET,
         "search_least_vds_v": _float(result["chosen"]["window_v"])}))
     parts.append(_section("supply", {
@@ -1126,18 +1298,28 @@ def design_text(result, command):
         "noise_gm_in_uvrms": _float(_integrate(typical["terms"]["gm_in"]) * 1e6),
         "noise_gm_fb_uvrms": _float(_integrate(typical["terms"]["gm_fb"]) * 1e6),
         "noise_rfb_uvrms": _float(_integrate(typical["terms"]["rfb"]) * 1e6),
+        "noise_cmfb_uvrms": _float(typical["noise_cmfb_uvrms"]),
         "noise_quarter_uvrms": _float(typical["noise_quarter_uvrms"]),
         "flicker_corner_hz": _float(flicker_corner(point)),
         "open_loop_db_20hz": _float(figures["open_loop_db"]), "loop_gain_db_20hz": _float(figures["loop_db"]),
         "gain_db": _float(figures["gain_db"]), "bw_hz": _float(figures["bw_hz"]),
-        "pm_deg": _float(figures["pm_deg"]), "idd_ua": _float(typical["idd_ua"]), "nef": _float(typical["nef"]),
+        "pm_deg": _float(figures["pm_deg"]), "output_pole_hz": _float(figures["pole_hz"]),
+        "idd_ua": _float(typical["idd_ua"]), "nef": _float(typical["nef"]),
         "fc_low_hz": _float(typical["fc_low_hz"]), "cp_f": _float(figures["cp"]), "ct_f": _float(figures["ct"]),
         "output_cm_v": _float(point["nodes"]["out"]), "quiescent_a": _float(point["quiescent"]),
         "vcm_v": _float(point["nodes"]["vcm"]), "tail_vds_v": _float(point["nodes"]["vt"]),
-        "gate_share": _float(figures["share"]), "gate_to_supply": _float(typical["gate_to_supply"]),
+        "gate_share": _float(figures["share"]), "gate_share_band": _float(figures["low_share"]),
+        "gate_to_supply": _float(typical["gate_to_supply"]),
         "gate_corner_hz": _float(typical["gate_corner_hz"]),
         "psrr_output_1mv_db": _float(typical["psrr_output_db"]),
-        "psrr_output_3sigma_worst_db": _float(result["psrr_output_sigma_db"])}))
+        "psrr_output_3sigma_worst_db": _float(result["psrr_output_sigma_db"]),
+        "correction_a": _float(typical["correction_a"]),
+        "cm_unity_hz": _float(typical["common"]["cm_unity_hz"]), "cm_pm_deg": _float(typical["common"]["cm_pm_deg"]),
+        "cm_zero_hz": _float(typical["common"]["cm_zero_hz"]),
+        "cm_proportional_s": _float(typical["common"]["cm_proportional_s"]),
+        "cm_integrator_s": _float(typical["common"]["cm_integrator_s"]),
+        "cm_divider": _float(typical["common"]["cm_divider"]),
+        "cm_dc_ratio": _float(typical["common"]["cm_dc_ratio"])}))
     parts.append(_section("node", {name: _float(value) for name, value in point["nodes"].items()}))
     for corner in corners:
         entry = result["results"][corner.name]
@@ -1150,7 +1332,10 @@ def design_text(result, command):
                   "gate_corner_hz": entry["gate_corner_hz"], "psrr_output_1mv_db": entry["psrr_output_db"],
                   "quiescent_a": result["points"][corner.name]["quiescent"],
                   "vcm_v": result["points"][corner.name]["nodes"]["vcm"],
-                  "output_cm_v": result["points"][corner.name]["nodes"]["out"]}
+                  "output_cm_v": result["points"][corner.name]["nodes"]["out"],
+                  "correction_a": entry["correction_a"], "noise_cmfb_uvrms": entry["noise_cmfb_uvrms"],
+                  "cm_unity_hz": entry["common"]["cm_unity_hz"], "cm_pm_deg": entry["common"]["cm_pm_deg"],
+                  "cm_dc_ratio": entry["common"]["cm_dc_ratio"]}
         values.update({"vds_" + key.replace(", ", "_").replace(" ", "_").replace("-", "_") + "_v": value
                        for key, value in entry["margins"].items()})
         parts.append(_section(f"corner.{corner.name}", {key: _float(value) for key, value in values.items()}))

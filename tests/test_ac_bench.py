@@ -30,7 +30,7 @@ VOLTS = 1e-3
 IDEAL = 1e-3
 PARAMETERS = {"cfb", "cd", "cp", "rfb", "gm", "c1", "ro", "r2", "c2", "gcm", "ccm", "rcm", "rpole", "cpole", "vos",
               "kcm", "ksup", "cleak", "rleak", "rdd", "rbias", "rw", "rl", "cl", "vmid", "replica", "qp_offset",
-              "qn_offset", "imp13"}
+              "qn_offset", "imp13", "vkl", "icorr"}
 SUFFIXES = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6,
             "g": 1e9, "t": 1e12}
 
@@ -148,21 +148,25 @@ def model(standin):
     pm = margin(loop(unity))
     cm_pm = margin(common(cm_unity))
     vn = band_noise(standin, *BAND)
-    idd = 1e6 * (VDD / standin["rdd"] + IREF + standin["imp13"])
+    idd = 1e6 * (VDD / standin["rdd"] + IREF + standin["imp13"] + standin["icorr"])
     qp = 1e3 * standin["qp_offset"]
     qn = 1e3 * standin["qn_offset"]
     mp13 = 1e9 * standin["imp13"]
+    correction = 1e9 * standin["icorr"]
     return {
         "vfb_v": (vout_cm, VOLTS, "abs", {"supply": VDD, "half the supply": VDD / 2}),
         "vout_cm_v": (vout_cm, VOLTS, "abs", {"supply": VDD, "half the supply": VDD / 2}),
         "idd_ua": (idd, 0.005, "rel", {"no reference": idd - 1e6 * IREF, "no mp13": idd - 1e6 * standin["imp13"],
-                                       "doubled": 2 * idd}),
+                                       "no correction sink": idd - 1e6 * standin["icorr"], "doubled": 2 * idd}),
         "qp_offset_mv": (qp, IDEAL, "rel", {"sign": -qp, "volts": qp / 1000, "qn": qn,
                                             "against ground": qp + 1e3 * standin["replica"]}),
         "qn_offset_mv": (qn, IDEAL, "rel", {"sign": -qn, "volts": qn / 1000, "qp": qp,
                                             "against ground": qn + 1e3 * standin["replica"]}),
         "mp13_na": (mp13, IDEAL, "rel", {"microamperes": mp13 / 1000, "picoamperes": 1000 * mp13,
                                          "one of four": mp13 / 4, "reference": 1e9 * IREF}),
+        "vk_v": (standin["vkl"], IDEAL, "rel", {"millivolts": 1e3 * standin["vkl"], "vcm": standin["vmid"]}),
+        "correction_na": (correction, IDEAL, "rel", {"microamperes": correction / 1000, "mp13": mp13,
+                                                     "reference": 1e9 * IREF}),
         "offset_uv": (offset, LINEAR, "rel", {"doubled": 2 * offset, "sign": -offset}),
         "gain_db": (20 * math.log10(midband), DB, "abs", {"doubled": 20 * math.log10(2 * midband)}),
         "bw_hz": (upper, LINEAR, "rel", {"lower edge": lower, "doubled": 2 * upper, "loop crossing": unity}),
@@ -230,7 +234,8 @@ def test_parameters_are_read_from_the_standin():
 
 
 @pytest.mark.parametrize("figure", ["vfb_v", "vout_cm_v", "idd_ua", "offset_uv", "qp_offset_mv", "qn_offset_mv",
-                                    "mp13_na", "gain_db", "bw_hz", "fc_low_hz", "pm_deg", "cmrr_db", "psrr_db",
+                                    "mp13_na", "vk_v", "correction_na", "gain_db", "bw_hz", "fc_low_hz", "pm_deg",
+                                    "cmrr_db", "psrr_db",
                                     "cm_unity_hz", "cm_pm_deg", "vn_uvrms"])
 def test_figure_agrees_with_the_model(printed, expected, figure):
     value, tolerance, kind, wrong = expected[figure]
@@ -270,7 +275,7 @@ def test_lost_working_state_voids_the_run(tmp_path, old, new):
     assert not re.search(r"\w+=[-+0-9.]", result.stdout), result.stdout
     log = re.search(r"see (\S+run\.log)", result.stdout)
     assert log, result.stdout
-    assert "the servo's state does not hold without it" in Path(log[1]).read_text()
+    assert "the working state does not hold without the aids" in Path(log[1]).read_text()
 
 
 @pytest.mark.parametrize("text", [None, ".subckt ina vdd vss inp inn outp outn vcm vocm ibias rst rstq\nr1 vdd\n"

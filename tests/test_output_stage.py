@@ -150,3 +150,38 @@ def test_output_pmos_psrr_term_agrees_with_a_second_simulation(offset_psrr):
     predicted = DESIGN["prediction"]["psrr_output_1mv_db"]
     # a factor of 2 in the term is 6 dB
     assert offset_psrr == pytest.approx(predicted, abs=3)
+
+
+@pytest.fixture(scope="module")
+def gate_drain():
+    """Gate-drain capacitance of one output pmos finger in saturation at the design point's bias, from the
+    gate current that an ac drain voltage drives."""
+    device = DESIGN["device"]["mp13"]
+    body = f"""
+vs s 0 dc {{vdd}}
+vg g 0 dc {DESIGN['node']['rq']}
+vd d 0 dc {DESIGN['prediction']['output_cm_v']} ac 1
+x1 d g s s sky130_fd_pr__pfet_01v8 w={device['w']} l={device['l']} ad={device['ad']} as={device['ad']} pd={device['pd']} ps={device['pd']} mult=1 m=1
+.control
+ac lin 1 1k 1k
+let cgd = abs(imag(i(vg))) / (2 * pi * 1000)
+echo "cgd_f = $&cgd"
+quit 0
+.endc
+"""
+    return spice.figures(simulate("gate_drain", body), ("cgd_f",))["cgd_f"] / device["w"]
+
+
+def test_gate_drain_capacitance_agrees_with_a_second_simulation(gate_drain):
+    from stagm import sizer
+    assert sizer.GATE_DRAIN_F_PER_UM == pytest.approx(gate_drain, rel=0.1)
+
+
+def test_band_share_by_hand():
+    # 1 pF of Cq against 0.25 pF of gate and 1 fF of gate-drain capacitance; with the output nmos off the
+    # output swings by gm_p / g_out = 1000 against the gate, so the gate takes 1 pF more and passes 0.444
+    from stagm import sizer
+    point = {"devices": {"mp13": {"gm": 1e-6, "gds": 1e-9, "cgg": 0.25e-12}, "mn13": {"gm": 0.0, "gds": 0.0}}}
+    caps = {"cqp": 5, "cvp": 0}
+    share = sizer.miller_share(point, caps, 0.2e-12, width=1e-15 / sizer.GATE_DRAIN_F_PER_UM)
+    assert share == pytest.approx(1 / (1 + 0.25 + 1.001), rel=1e-6)

@@ -1,6 +1,9 @@
+import copy
 import math
+from dataclasses import replace
 
 import pytest
+from scipy import optimize
 
 from stagm import sizer
 
@@ -122,16 +125,31 @@ def test_rfb_noise_by_hand():
     # two 1.26 TOhm pairs on 15 pF at 60 C give about 1.8 uVrms from 1 Hz to 350 Hz
     hot = sizer.Corner("tt_60c_1v98", "tt", 60, 1.98)
     point = {"devices": {name: {"gm": 1e-6, "flicker": 0.0, "white": 0.0, "slope": 1.0}
-                         for name in ("mp1", "mn1", "mp3", "mn3")}}
+                         for name in ("mp1", "mn1", "mp3", "mn3", "mnk1", "mpcb1")}}
     terms = sizer.noise_terms(point, 1 / 1.26e12, 15e-12, hot)
     assert sizer._integrate(terms["rfb"]) * 1e6 == pytest.approx(1.8, abs=0.05)
     assert sizer._integrate(terms["gm_in"]) == 0
+    assert sizer._integrate(terms["cmfb"]) == 0
+
+
+def test_cmfb_noise_by_hand():
+    # a correction sink and a proportional path of 0.25 uS each, white at 2e-14 V2/Hz, against 5 uS of
+    # Gm_in: two halves of both, 2 * 2 * (0.25 / 5)^2 * 2e-14 V2/Hz over 349 Hz
+    point = {"devices": {"mp1": {"gm": 2.5e-6}, "mn1": {"gm": 2.5e-6}, "mp3": {"gm": 2.5e-6}, "mn3": {"gm": 2.5e-6},
+                         "mnk1": {"gm": 0.25e-6, "flicker": 0.0, "white": 2e-14, "slope": 1.0},
+                         "mpcb1": {"gm": 0.25e-6, "flicker": 0.0, "white": 2e-14, "slope": 1.0}}}
+    for name in ("mp1", "mn1", "mp3", "mn3"):
+        point["devices"][name].update({"flicker": 0.0, "white": 0.0, "slope": 1.0})
+    terms = sizer.noise_terms(point, 0.0, 15e-12, CORNER)
+    expected = math.sqrt(2 * 2 * (0.25 / 5) ** 2 * 2e-14 * 349)
+    assert sizer._integrate(terms["cmfb"]) == pytest.approx(expected, rel=1e-3)
 
 
 def test_closed_loop_gain_by_hand():
     # with a large loop gain the gain is 1 + (2 Cd + Cp) / Cfb
     devices = {name: {"gm": 5e-6, "gds": 1e-11, "cgg": 1e-12} for name in
                ("mp1", "mp4", "mn1", "mn4", "mp3", "mn3", "mp11", "mn11", "mp13", "mn13")}
+    devices.update({name: {"gm": 0.0, "gds": 0.0, "cgg": 0.0} for name in ("mnk1", "mpcb1")})
     caps = {"cfbp": 2, "cdp": 50, "cdn": 49, "ccp": 10, "cmp": 2, "cqp": 4, "cvp": 0}
     unit = 200e-15
     figures = sizer.response({"devices": devices}, caps, unit)
@@ -149,7 +167,7 @@ def test_flicker_corner_by_hand():
 def test_tail_budget_by_hand():
     # the second review's case: 0.5 mV of offset, a pmos tail moving 2.2 per volt, half of Gm_in from it
     point = {"devices": {"mp1": {"gm": 3e-6}, "mn1": {"gm": 3e-6}, "mpt1": {"gds": 2.2 * 3e-7, "id": 3e-7},
-                         "mnt1": {"gds": 0.0, "id": 2e-7}, "mnc1": {"gds": 0.0, "id": 1e-7}}}
+                         "mnt1": {"gds": 0.0, "id": 2e-7}, "mnu1": {"gds": 0.0, "id": 1e-7}}}
     assert sizer.tail_cmrr_db(point) == pytest.approx(-20 * math.log10(0.55e-3), abs=0.01)
 
 
@@ -186,6 +204,7 @@ def test_phase_margin_by_hand():
     # far above the dominant pole: 90 degrees less the second pole and the Miller zero at unity gain
     devices = {name: {"gm": 5e-6, "gds": 1e-11, "cgg": 1e-13} for name in
                ("mp1", "mp4", "mn1", "mn4", "mp3", "mn3", "mp11", "mn11", "mp13", "mn13")}
+    devices.update({name: {"gm": 0.0, "gds": 0.0, "cgg": 0.0} for name in ("mnk1", "mpcb1")})
     caps = {"cfbp": 2, "cdp": 50, "cdn": 49, "ccp": 3, "cmp": 2, "cqp": 4, "cvp": 0}
     figures = sizer.response({"devices": devices}, caps, 200e-15)
     unity = figures["beta"] * 10e-6 / (2 * math.pi * 3 * 200e-15)
@@ -249,7 +268,7 @@ def test_node_a_is_refused_when_the_floating_nmos_carries_it_all(sized):
 def test_pmos_unit_is_the_shortest_within_its_share(monkeypatch, longer):
     corners, _ = sizer.read_limits()
     models = {corner.name: sizer.Models(corner, sizer.lookup.TABLES) for corner in corners}
-    steering = sizer.STEER_UNITS * sizer.IREF
+    steering = sizer.CORRECTION_A
     monkeypatch.setattr(sizer, "SUPPLY_SHARE", 1.0)
     worst = {}
     for length in (2.0, 8.0):
@@ -280,3 +299,115 @@ def test_garbled_table_fails(tmp_path):
     path.write_text("\n".join(lines[:len(lines) // 2]) + "\n0.5,0.1,not a number\n")
     with pytest.raises(sizer.SizingError, match="tt_37c"):
         sizer.size(folder=folder)
+
+
+def cm_point(front_gm=0.0, sink_cgg=1e-15, positive=0.0):
+    """A common-mode loop whose parts are set by hand: 50 nS of proportional transconductance into each
+    node B, a sense divider of 0.8, fast mirrors, and no positive loop unless asked."""
+    fast = {"gm": 1e-6, "gds": 0.0, "cgg": 1e-18}
+    devices = {name: dict(fast) for name in ("mncs", "mncx", "mpcd", "mpcx", "mncr", "mncm")}
+    devices.update({"mpcb1": {"gm": 100e-9}, "mpc2m": {"gm": front_gm * sizer.CMFB_DIVISION},
+                    "mnk1": {"gm": 1e-6, "cgg": sink_cgg}, "mpc1": {"cgg": 0.15e-12}, "mpc1m": {"cgg": 0.05e-12},
+                    "mpt2": {"gds": positive}, "mnt2": {"gds": positive}, "mnu2": {"gds": 0.0}})
+    devices["mpcx"]["gds"] = devices["mncm"]["gds"] = 1e-13
+    figures = {"second": 500.0, "g1": 1e-9, "dominant_hz": 0.5, "pole_hz": 1e12, "zero_hz": 1e12, "cp": 1e-12}
+    return {"devices": devices}, figures
+
+
+CM_CAPS = {"ck": 0, "cmp": 2, "cfbp": 2}
+CM_UNIT = 0.2e-12
+
+
+def test_cm_loop_by_hand_proportional_only():
+    # the crossing is the divider times G_P times the plant's gain-bandwidth, 0.8 * 50 nS * 500 / 1 nS * 0.5 Hz
+    point, figures = cm_point()
+    common = sizer.cm_response(point, CM_CAPS, CM_UNIT, figures)
+    assert common["cm_divider"] == pytest.approx(0.8)
+    assert common["cm_proportional_s"] == pytest.approx(50e-9)
+    assert common["cm_unity_hz"] == pytest.approx(10e3, rel=0.01)
+    assert common["cm_pm_deg"] == pytest.approx(90, abs=0.5)
+
+
+def test_cm_loop_by_hand_with_the_integrator():
+    # the integrator, 1 uS of sink times its front end over 2 pF, meets G_P at a quarter of the crossing
+    # and takes atan(1/4) from the margin there; the crossing itself moves up by the same factor's root
+    target = 2.5e3
+    front = target * 2 * math.pi * 2e-12 * 50e-9 / 1e-6
+    point, figures = cm_point(front_gm=front, sink_cgg=1e-12)
+    common = sizer.cm_response(point, CM_CAPS, CM_UNIT, figures)
+    assert common["cm_zero_hz"] == pytest.approx(target, rel=1e-3)
+    crossing = optimize.brentq(lambda f: f / 10e3 - math.sqrt(1 + (target / f) ** 2), 5e3, 20e3)
+    assert common["cm_unity_hz"] == pytest.approx(crossing, rel=0.01)
+    expected = 90 - math.degrees(math.atan(target / crossing))
+    assert common["cm_pm_deg"] == pytest.approx(expected, abs=0.5)
+    # the margin is taken, not given: a wrong sense of the integrator's phase would read 90 + 13.5
+    assert common["cm_pm_deg"] < 85
+
+
+def test_cm_dc_ratio_by_hand():
+    # the integrator's dc transconductance, sink gm times front end over vk's 2e-13 S, against the
+    # positive loop's half of both feedback tails' gds
+    point, figures = cm_point(front_gm=1e-9, positive=2e-9)
+    common = sizer.cm_response(point, CM_CAPS, CM_UNIT, figures)
+    assert common["cm_dc_ratio"] == pytest.approx((1e-6 * 1e-9 / 2e-13) / 2e-9, rel=1e-9)
+
+
+@pytest.mark.parametrize("step, chosen", [(-0.01, "same"), (0.01, "more")])
+def test_correction_capacitor_just_past_its_target(sized, monkeypatch, step, chosen):
+    corners, _ = sizer.read_limits()
+    caps, unit = sized["capacitors"], sized["unit_f"]
+
+    def worst(units):
+        trial = dict(caps, ck=units)
+        return min(sizer.cm_response(sized["points"][c.name], trial, unit,
+                                     sizer.response(sized["points"][c.name], trial, unit),
+                                     sized["conductance"][c.name])["cm_pm_deg"] for c in corners)
+
+    margin = worst(caps["ck"])
+    monkeypatch.setattr(sizer, "CM_PM_MIN_DEG", margin + step)
+    found = sizer._correction_capacitor(sized["points"], corners, dict(caps, ck=0), unit, sized["conductance"])
+    if chosen == "same":
+        assert found["ck"] == caps["ck"]
+    else:
+        assert found["ck"] > caps["ck"]
+
+
+def test_no_correction_capacitor_reaches_an_impossible_margin(sized, monkeypatch):
+    corners, _ = sizer.read_limits()
+    monkeypatch.setattr(sizer, "CM_PM_MIN_DEG", 95.0)
+    with pytest.raises(sizer.SizingError, match="no Ck up to"):
+        sizer._correction_capacitor(sized["points"], corners, dict(sized["capacitors"]), sized["unit_f"],
+                                    sized["conductance"])
+
+
+@pytest.mark.parametrize("key, message", [("noise_cmfb_uvrms", "over the budget of"),
+                                          ("cm_dc_ratio", "positive common-mode loop")])
+@pytest.mark.parametrize("step, refused", [(1e-3, True), (-1e-3, False)])
+def test_cmfb_checks_just_past_their_limits(sized, key, message, step, refused):
+    corners, rows = sizer.read_limits()
+    results = copy.deepcopy(sized["results"])
+    name = "tt_37c_1v80"
+    if key == "noise_cmfb_uvrms":
+        for entry in results.values():
+            entry["noise_cmfb_uvrms"] = min(entry["noise_cmfb_uvrms"], sizer.BUDGET["cmfb"] * 0.9)
+        results[name]["noise_cmfb_uvrms"] = sizer.BUDGET["cmfb"] * (1 + step)
+    else:
+        for entry in results.values():
+            entry["common"]["cm_dc_ratio"] = max(entry["common"]["cm_dc_ratio"], sizer.CM_DC_RATIO * 2)
+        results[name]["common"]["cm_dc_ratio"] = sizer.CM_DC_RATIO * (1 - step)
+    if refused:
+        with pytest.raises(sizer.SizingError, match=message):
+            sizer._check_rows(rows, results, corners)
+    else:
+        sizer._check_rows(rows, results, corners)
+
+
+def test_nmos_tails_that_leave_the_sinks_nothing_are_refused(sized):
+    corners, _ = sizer.read_limits()
+    corner = [c for c in corners if c.name == "tt_37c_1v80"][0]
+    models = sizer.Models(corner, sizer.lookup.TABLES)
+    devices = dict(sized["design"].devices)
+    for name in ("mnt1", "mnt2"):
+        devices[name] = replace(devices[name], fingers=sizer.TAIL_UNITS + 1)
+    with pytest.raises(sizer.SizingError, match="correction sinks have nothing to carry"):
+        sizer.operate(models, sizer.Design(devices), corner)

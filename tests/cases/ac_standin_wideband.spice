@@ -41,6 +41,8 @@
 .param qp_offset = 12m
 .param qn_offset = -7m
 .param imp13 = 180n
+.param vkl = 0.56
+.param icorr = 27n
 
 * The nets a1, a2, b1 and b2 keep their roles in this model, and the bench's other labelled nets
 * stand alone at the end. They carry the amplifier's net names only so that the bench's nodesets and
@@ -114,7 +116,20 @@ rsni sni vss 1meg noisy=0
 rsnf snf vss 1meg noisy=0
 rspi spi vss 1meg noisy=0
 rspf spf vss 1meg noisy=0
-rcmc cmc vss 1meg noisy=0
+rcns cns vss 1meg noisy=0
+rcnr cnr vss 1meg noisy=0
+rcpd cpd vss 1meg noisy=0
+rspc spc vss 1meg noisy=0
+rrfp rfp vss 1meg noisy=0
+rrfn rfn vss 1meg noisy=0
+rcmrp cmrp vss 1meg noisy=0
+rcmrn cmrn vss 1meg noisy=0
+
+* the common-mode loop's integrator node at a set level, and one correction sink as a diode on a set
+* current, named as the first unit of the amplifier's stack, so the bench reads the sink's current
+vvk vk vss dc {vkl}
+xmnk1_1 nk nk vss vss sky130_fd_pr__nfet_01v8 w=5.0 l=20.0 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=1 m=1
+icorr vdd nk dc {icorr}
 
 * supply current, and a path for the bias reference
 rdd vdd vss {rdd} noisy=0
