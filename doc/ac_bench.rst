@@ -39,6 +39,8 @@ offset_uv        differential output at the operating point divided by the dc ga
 qp_offset_mv,    each output pmos gate against the replica level rq, mV
 qn_offset_mv
 mp13_na          drain current of MP13, read from the device, nA
+vk_v             the common-mode loop's integrator node, V
+correction_na    drain current of the first unit of one correction sink's stack, nA
 gain_db          differential gain at 20 Hz, dB
 bw_hz, fc_low_hz upper and lower frequencies where the gain is 3 dB under its 20 Hz value
 pm_deg           phase margin of T = v(fb) / (v(in) - v(fb)), differential, at its last unity
@@ -61,8 +63,11 @@ when the amplifier is laid out.
 The common-mode loop is read from the same session. With H the output common mode over the ac
 signal on vocm and H0 its value at 1 Hz, where the loop gain is large, the loop gain is
 (H / H0) / (1 - H / H0). Phases are principal values, so a loop past -180 degrees at its crossing
-reads as a negative margin. ``benches/cm_step.sp``, the long form, steps vocm by 10 mV at 10 us and
-prints the swing of the output common mode between 200 us and 300 us.
+reads as a negative margin. This is the loop gain broken at the error amplifier's input, so the
+positive loop that the feedback pair closes through the feedback nodes counts as part of the plant.
+``benches/cm_step.sp``, the long form, steps vocm by 10 mV at 10 us and prints the output common
+mode's step over the next 3 ms, its overshoot, the time until it stays within 0.1 mV of its final
+level, and its swing over the last 0.5 ms.
 
 Noise of Rfb
 ------------
@@ -85,28 +90,39 @@ sizer's 0.236 uVrms.
 Operating point
 ---------------
 
-With ``rst`` low the amplifier has two rail states besides its working one, with both outputs and
-both feedback nodes at one rail (second review, case 1). A plain ``op`` lands in the low one.
-signoff runs ngspice with ``ngbehavior=hsa``, in which every analysis and every point of a dc
-sweep solves its operating point afresh from the nodesets. On a draft of this design point, fixed
-nodesets on a few nets reached the working state at 19 of 21 corners and lost 18 of 30 samples at
-sf, 0 C, 1.62 V, because node A and the pmos bias move by 0.4 V over the corners and mismatch moves
-the two halves apart.
+With ``rst`` low the amplifier has a rail state besides its working one, with both outputs and both
+feedback nodes at vdd (second review, case 1). signoff runs ngspice with ``ngbehavior=hsa``, in
+which every analysis and every point of a dc sweep solves its operating point afresh from the
+nodesets. The common-mode loop integrates its error on vk with a dc gain near 1e5, and the sensed
+common mode cms and the feedback nodes reach their dc levels only through pseudo-resistors of a few
+femtosiemens at 0 C. From fixed nodesets, Newton's method then found the working state at some
+corners and samples and a rail state, or no state, at others. A servo on the feedback nodes alone,
+which served the second design point, still lost the five 0 C, 1.98 V corners.
 
-The bench therefore finds the state first. A behavioural servo, which sits in the bench and not in
-the block, drives equal currents into fbp and fbn in proportion to the difference between a hold
-level and their mean. The control section raises its gain, sets the hold level to the output
-common mode six times over, copies the voltages of 21 nets (the feedback nodes, outputs, first-stage
-nodes, replica and bias levels, tails and the cmfb nodes) into the nodesets, sets the servo's gain
-to zero and solves the operating point again. The run is void unless the output common mode lies
-within 0.15 V of vcm and node A at least 0.1 V above node B. Every analysis after that starts from
-the copied state with the servo off, so nothing measured includes it. ``benches/cm_step.sp`` and
-``benches/headroom.sp`` find their state the same way.
+The bench therefore finds the state with aids that carry no current at it, which sit in the bench
+and not in the block:
+
+============= ===================================================================================
+aid           action while the state is sought
+============= ===================================================================================
+bhp, bhn      equal currents into fbp and fbn in proportion to vcm less their mean, 1 mS, so that
+              the rail state is no solution
+bhp, bhn, bfc 1 uS from the outputs' difference to the feedback nodes' difference and from the
+              outputs' average to cms, what the pseudo-resistors do at dc
+bhk           a conductance from vk to its own last level, stepped from 1 uS down to zero
+============= ===================================================================================
+
+The control section solves the operating point nine times while bhk's conductance falls, copies the
+voltages of 29 nets into the nodesets after each step, then sets every aid to zero and solves once
+more from the last nodesets. The run is void unless the output common mode lies within 0.15 V of vcm
+and node A at least 0.1 V above node B. Every analysis after that starts from the copied state with
+the aids off, so nothing measured includes them. ``benches/cm_step.sp`` and ``benches/headroom.sp``
+find their state the same way. Some steps converge only through ngspice's transient fallback,
+which signoff notes; the working-state check is what decides whether the run counts.
 
 At 0 C the feedback nodes see about 3e-15 S and the output gates about 2e-15 S, so their dc levels
-are resolved only to the solver's tolerance: the output gates sit within 0.12 mV of rq at 0 C and
-within 0.5 uV at 60 C, and the offset of the symmetric schematic reads up to 123 uV at the cold
-corners against 1.7 uV at tt, 37 C.
+are resolved only to the solver's tolerance, and the offset of the symmetric schematic reads up to
+about 0.1 mV at the cold corners against a few microvolts at tt, 37 C.
 
 Measurement tests
 -----------------
@@ -117,107 +133,159 @@ computed from its parameters with complex transfer functions, and each test also
 wrong reading (twice the value, the other sign, the other edge, the other band) lies outside its
 tolerance. The stand-in drives its own vcm at 0.75 V, holds the nets that the bench sets and checks
 at levels that pass the working-state check, and carries a real pfet_01v8 of MP13's size as a diode
-on an ideal 180 nA source, with qp and qn held 12 mV above and 7 mV below rq. Two variants that lose
-the working state must give no figures.
+on an ideal 180 nA source, with qp and qn held 12 mV above and 7 mV below rq. It holds vk at 0.56 V
+and carries one nfet_01v8 of 5/20 um named as the first unit of the correction sink's stack, as a
+diode on an ideal 27 nA source. Two variants that lose the working state must give no figures.
 
-============ ========== ========== ======================================================
-figure       printed    expected   wrong readings outside the tolerance
-============ ========== ========== ======================================================
-vfb_v        0.749999   0.749999   1.8 (supply), 0.9 (half the supply)
-vout_cm_v    0.749999   0.749999   1.8 (supply), 0.9 (half the supply)
-idd_ua       1.705      1.705      1.68 (without the reference), 1.525 (without MP13), 3.41
-offset_uv    300        300        600, -300
-qp_offset_mv 12         12         -12 (the other sign), 0.012 (in volts), -7 (qn's)
-qn_offset_mv -7         -7         7 (the other sign), -0.007 (in volts), 12 (qp's)
-mp13_na      180        180        0.18 (in uA), 45 (one unit of four), 25 (the reference)
-gain_db      39.7068    39.7068    45.73 (twice the gain)
-bw_hz        6854.5     6864.0     0.963 (the lower edge), 13728, 4369 (the loop crossing)
-fc_low_hz    0.965824   0.963091   6864 (the upper edge), 1.926
-pm_deg       68.3557    68.3628    56.71 (phase at the -3 dB edge), 51.83 (the cm margin)
-cmrr_db      80         80.000     -80 (the ratio turned over), 73.98, 95.56 (the PSRR)
-psrr_db      95.563     95.563     -95.56, 89.54, 80 (the CMRR)
-cm_unity_hz  15656.7    15640      31280, 4369 (the differential crossing)
-cm_pm_deg    51.8326    51.8274    68.36 (the differential margin), 115.9 (closed loop)
-vn_uvrms     4.15297    4.16177    3.317 (10 Hz to 350 Hz), 4.886 (1 Hz to 1 kHz),
-                                   3.683 (no Rfb term), 4.591 (Rfb term twice)
-nef          10.8248    10.8248    10.809 (350 Hz of band), 11.185 (at 27 C)
-============ ========== ========== ======================================================
+============= ========== ========== ======================================================
+figure        printed    expected   wrong readings outside the tolerance
+============= ========== ========== ======================================================
+vfb_v         0.749999   0.749999   1.8 (supply), 0.9 (half the supply)
+vout_cm_v     0.749999   0.749999   1.8 (supply), 0.9 (half the supply)
+idd_ua        1.732      1.732      1.707 (without the reference), 1.552 (without MP13),
+                                    1.705 (without the correction sink), 3.464
+offset_uv     300        300        600, -300
+qp_offset_mv  12         12         -12 (the other sign), 0.012 (in volts), -7 (qn's)
+qn_offset_mv  -7         -7         7 (the other sign), -0.007 (in volts), 12 (qp's)
+mp13_na       180        180        0.18 (in uA), 45 (one unit of four), 25 (the reference)
+vk_v          0.56       0.56       560 (in mV), 0.75 (vcm)
+correction_na 27         27         0.027 (in uA), 180 (MP13's), 25 (the reference)
+gain_db       39.7068    39.7068    45.73 (twice the gain)
+bw_hz         6854.5     6864.0     0.963 (the lower edge), 13728, 4369 (the loop crossing)
+fc_low_hz     0.965824   0.963091   6864 (the upper edge), 1.926
+pm_deg        68.3557    68.3628    56.71 (phase at the -3 dB edge), 51.83 (the cm margin)
+cmrr_db       80         80.000     -80 (the ratio turned over), 73.98, 95.56 (the PSRR)
+psrr_db       95.563     95.563     -95.56, 89.54, 80 (the CMRR)
+cm_unity_hz   15656.7    15640      31280, 4369 (the differential crossing)
+cm_pm_deg     51.8326    51.8274    68.36 (the differential margin), 115.9 (closed loop)
+vn_uvrms      4.15297    4.16177    3.317 (10 Hz to 350 Hz), 4.886 (1 Hz to 1 kHz),
+                                    3.683 (no Rfb term), 4.591 (Rfb term twice)
+nef           10.9101    10.9101    10.895 (350 Hz of band), 11.274 (at 27 C)
+============= ========== ========== ======================================================
 
 The test computes NEF apart, from the printed noise and current. The noise sweep ends at its last
 point below 350 Hz (346.7 Hz), which lowers vn_uvrms by about 0.1 %. A stand-in whose bandwidth
 lies far above the sweep's 10 MHz gives no crossing, and signoff then voids the run instead of
-printing a figure. The stand-in cannot show that the servo is off during measurement, because its
-first stage reads only the difference of the feedback nodes. That rests on the deck's own line
-``alterparam g_hold = 0``. ``tests/test_mc_long.py`` tests how ``make mc-long`` reads and judges
+printing a figure. The stand-in cannot show that the aids are off during measurement, because its
+first stage reads only the difference of the feedback nodes. That rests on the deck's own lines
+``alterparam g_hold = 0``, ``g_follow = 0`` and ``g_k = 0``. ``tests/test_mc_long.py`` tests how ``make mc-long`` reads and judges
 the runs, on case files.
 
 Results on the schematic
 ------------------------
 
-These figures come from ``signoff run signoff/ina.toml`` at commit 6540b7d. Each row's range is
-over the 21 corners, and the mismatch rows give the worst of their samples. No run was void.
+These figures come from ``signoff run signoff/ina.toml`` at commit 37e773f. Each row's range is
+over the 21 corners, and the mismatch rows give the worst of their samples. None of the 201 runs
+was void.
 
 ================ ============================== =================================================
 row              at tt, 37 C, 1.8 V             worst
 ================ ============================== =================================================
-gain_db          39.96 dB                       39.93 dB (sf, 60 C, 1.98 V)
-noise_uvrms      2.69 uVrms                     2.93 uVrms (fs, 60 C, 1.62 V)
-idd_ua           1.10 uA                        1.11 uA (ff, 60 C, 1.98 V)
-bw_hz            19.8 kHz                       17.9 kHz (sf, 60 C, 1.62 V)
-cmrr_db          83.2 dB (sample 26 of 30)      as at tt
-psrr_db          mismatch-free                  127.1 dB (tt, 0 C, 1.98 V)
-psrr_mismatch_db 90.4 dB (sample 7 of 30)       as at tt
-cmrr_corners_db                                 84.6 dB (sf, 60 C, 1.98 V, sample 26)
-psrr_corners_db                                 87.3 dB (sf, 60 C, 1.98 V, sample 7)
-cmrr_cold_db                                    76.5 dB (sf, 0 C, 1.62 V, sample 26)
-psrr_cold_db                                    81.3 dB (ss, 0 C, 1.62 V, sample 20)
-cm_loop_pm_deg   -21.5 deg                      -23.5 deg (ss, 60 C, 1.98 V), missed
-nef              5.6                            5.95 (ss, 0 C, 1.98 V), stretch, missed
-offset_uv        3 sigma 1.48 mV at tt          stretch, missed
-phase_margin_deg 68.4 deg                       67.8 deg (fs, 0 C, 1.98 V), stretch
+gain_db          40.02 dB                       40.06 dB (fs, 0 C, 1.62 V)
+noise_uvrms      2.73 uVrms                     2.96 uVrms (fs, 60 C, 1.62 V)
+idd_ua           1.13 uA                        1.14 uA (ff, 60 C, 1.98 V)
+bw_hz            18.9 kHz                       17.2 kHz (sf, 60 C, 1.62 V)
+cmrr_db          82.1 dB (sample 26 of 30)      as at tt
+psrr_db          mismatch-free                  114.1 dB (tt, 0 C, 1.98 V)
+psrr_mismatch_db 87.1 dB (sample 7 of 30)       as at tt
+cmrr_corners_db                                 82.8 dB (sf, 60 C, 1.98 V, sample 6)
+psrr_corners_db                                 85.0 dB (sf, 60 C, 1.98 V, sample 7)
+cmrr_cold_db                                    75.5 dB (sf, 0 C, 1.62 V, sample 26)
+psrr_cold_db                                    80.8 dB (sf, 0 C, 1.62 V, sample 20)
+cm_loop_pm_deg   65.0 deg at 6.1 kHz            59.7 deg at 5.4 kHz (fs, 60 C, 1.62 V)
+nef              5.9                            6.11 (fs, 0 C, 1.98 V), stretch, missed
+offset_uv        3 sigma 1.55 mV at tt          stretch, missed
+phase_margin_deg 69.0 deg                       68.6 deg (fs, 0 C, 1.98 V), stretch
 ================ ============================== =================================================
 
-The feedback nodes sit on the output common mode within 0.1 mV at every corner, and the output
-common mode lies 2 mV to 18 mV below vcm, the cmfb's steering offset (``signoff sim signoff/ina.toml
-headroom --schematic --samples 0`` at commit fc5919c prints both). Over 30 samples at tt the
-output common mode spreads with a standard deviation of 6.1 mV, which sets the 20 mV that the sizer
-allows the feedback pair. MP13 carries 101.7 nA to 108.5 nA at every corner, and each output gate
-sits within 0.12 mV of rq at 0 C and within 0.5 uV at 60 C (finding 23). The lower -3 dB frequency
-is 1.1 mHz at 0 C, 0.041 Hz at 37 C and 0.47 Hz to 0.51 Hz at 60 C.
+The output common mode lies 1.7 mV to 4.9 mV above vcm at the corners (``signoff sim
+signoff/ina.toml headroom --schematic --samples 0`` at the same commit), and over 30 samples at tt
+it spreads with a standard deviation of 8.3 mV, which sets the 25 mV that the sizer allows the
+feedback pair (three standard deviations). MP13 carries 92 nA to 115 nA over every corner and
+sample, and each output gate sits within 0.09 mV of rq (finding 23).
 
-Against the first design point (commit 4b9c5ad), the hot-corner rows rose from 47.6 dB of CMRR
-and 35.8 dB of PSRR to 84.6 dB and 87.3 dB, and the cold rows, which lost 10 of 90 samples then,
-now hold every sample with 76.5 dB and 81.3 dB. Part of that comes from the model: the first
-netlist gave each instance ``m`` without ``mult``, and the kit's mismatch then drew one finger's
-threshold spread for a whole multi-finger device. On a draft of this design point (output pmos of
-4 x 5/1 um), adding ``mult`` and nothing else raised the worst cold CMRR from 64.9 dB to 74.4 dB and
-cut the offset's standard deviation at tt from 1.31 mV to 0.46 mV (``signoff sim`` over 30 samples,
-design review, finding E).
+Against the second design point (commit 6540b7d), the mismatch rows fell by 0.5 dB to 3.3 dB, the
+noise rose by 0.03 uVrms and the supply current by 30 nA. The pmos bias mirror draws 75 nA more and
+the cmfb 50 nA less.
 
 The common-mode loop
 --------------------
 
-The CMFB is still the first design point's: the outputs are averaged by sense capacitors and
-pseudo-resistors, compared with vocm by an lvt pmos pair, and the result steers three of the twelve
-units of both nmos tails. Its correction reaches the first-stage nodes only through the channels of
-the long input and feedback pairs, which lose about 120 degrees between 5 kHz and 160 kHz. The loop
-crosses unity at 61 kHz to 70 kHz with -23.5 degrees to -18.4 degrees of margin at every corner, so
-cm_loop_pm_deg misses, and ``signoff sim signoff/ina.toml cm_step --corner tt_37c_1v80 --schematic
---samples 0`` at commit 6540b7d gives a lasting swing of 0.53 V of the output common mode after a
-10 mV step of vocm. Every differential figure above is therefore measured around an operating point
-that the amplifier does not hold by itself. The architecture now injects the correction at the
-first-stage nodes, which the next redesign builds.
+The outputs are averaged on cms by sense capacitors and pseudo-resistors, as before, and compared
+with vocm by an lvt pmos pair on 50 nA whose 16 fingers a side are alike. Each side's signal current
+is shared by its fingers, and their drains are divided among three paths:
 
-On the first design point five changes to the loop were tried on copies of the netlist: an ac
-divider on the sensed common mode, fewer steered tail units or a weaker cmfb pair, a larger Miller
-capacitor, common-mode Miller capacitors from cms to a1 and a2, and a capacitor on the cmfb's
-control node. None gave a stable loop that the architecture could keep. A probe that sank the
-correction at b1 and b2 reached 40 to 60 degrees, with differential noise and rail states.
+============ ================================== ==================================================
+path         fingers                            action
+============ ================================== ==================================================
+proportional 2 of the reference side into b1    injects into the first-stage nodes directly, 36 nS
+             and 2 into b2                      of error transconductance into each at tt
+integral     1 of each side into a mirror with  the mirrors' difference charges vk, which drives a
+             an 8-unit diode                    correction sink from b1 and one from b2
+none         the rest                           to vss, so that every finger carries one current
+============ ================================== ==================================================
+
+The sinks are six nfet_01v8 units of 5/20 um in series, carrying about 25 nA each from b1 and b2
+beside the nmos tails (eleven units and a 5/20 trim finger each, against the pmos tails' twelve).
+vk carries their gates, 5.9 pF, and a 14-unit MiM of 2.9 pF, so the integrator meets the
+proportional path near 1.2 kHz and gives the loop a dc transconductance 1700 to 2700 times that of
+the positive loop which the feedback pair closes through Rfb. The proportional path sets the
+crossing, below the output pole near 34 kHz.
+
+The loop crosses unity at 5.4 kHz to 6.7 kHz with 59.7 degrees to 65.2 degrees of margin at the 21
+corners, and 55.2 degrees is the least over the 180 mismatch samples (fs, 60 C, 1.98 V, sample 26),
+all from ``signoff run signoff/ina.toml`` at commit 37e773f. The correction sinks carry 19.3 nA to
+29.6 nA at the corners and 9.5 nA to 35.9 nA over the samples, so no sample runs out of range.
+
+A hand calculation gives the crossing as the sense divider (0.77) times the proportional path's
+transconductance into one node (36 nS) over 2 pi Cc (0.618 pF), 7.2 kHz at tt, against 6.1 kHz in
+ngspice. The margin is 90 degrees less the integrator's lead below its zero, atan(1.16 kHz over
+the crossing), and the output pole's lag, 69.4 degrees at tt against 65.0 degrees. The sizer's
+model, which adds the mirrors' poles and the positive loop and reads the loop gain as the bench
+does, predicts 6.4 kHz and 67.6 degrees. ``tests/test_cmfb.py`` runs the bench at tt and holds the
+hand calculation to 25 % and 6 degrees and the sizer to 15 % and 6 degrees. Twice or half the
+transconductance, or the integrator's lead counted the wrong way, falls outside.
+
+``signoff sim signoff/ina.toml cm_step --schematic --samples 0`` at commit 37e773f steps vocm by
+10 mV. The output common mode follows by 12.6 mV to 13.1 mV, the inverse of the sense divider,
+because the pseudo-resistors bring cms to the outputs only over seconds. It overshoots by 20 % to
+24 % and stays within 0.1 mV of its final level 0.31 ms to 0.57 ms after the step, 0.41 ms at tt,
+37 C, 1.8 V and 0.46 ms at fs, 60 C, 1.62 V, the corner of the least margin. It moves by less than
+5 uV over the last 0.5 ms at every corner.
+
+The correction's noise is differential, because each node B has its own sink and proportional
+fingers, and its shot noise is the larger part. The sizer puts it at 0.39 uVrms to 0.49 uVrms over
+the corners (0.45 uVrms at tt), inside the 0.5 uVrms budget line, which also holds the output stage
+that the sizer does not count. Without it the sizer's total at tt would be 2.70 uVrms instead of
+2.74 uVrms, in power.
+
+While ``rst`` is high, a pfet_01v8 switch across each sense pseudo-resistor pair, in the output's
+well, ties cms to the outputs, so the loop stays closed during reset (finding 20). A dc operating
+point with ``rst`` high, solved from the working state's nodesets on copies of the bench while the
+design was drawn (not part of CI), found that reset state at sf and ss, 0 C, 1.62 V, with 0.5 nA to
+3 nA in the output switches to vcm. At tt, 37 C, 1.8 V, ff, 60 C, 1.98 V, fs, 0 C, 1.62 V and fs,
+60 C, 1.98 V it found a second state, in which the outputs drag vcm, and vocm with it, to within
+10 mV of vdd, where the cmfb pair has no room and vk turns the sinks fully on. The start-up bench
+must show whether a supply ramp reaches it.
+
+With ``rst`` low the rail state at vdd remains a dc solution, because the sinks can only take
+current from node B and an escape needs more than 250 nA pushed into the first stage. The rail
+state at vss is no longer one. From nodesets at vss an operating point landed in the working state
+or at vdd at every corner tried (tt, 37 C, 1.8 V, ff, 60 C, 1.98 V, ss and sf, 0 C, 1.62 V and fs,
+60 C, 1.62 V), because the integrator can raise vk towards vdd and the sinks then pull b1 and b2
+down with microamperes. The bench therefore finds the working state with its aids, and the reset is
+the circuit's way out of the vdd state.
+
+The CMFB of the first and second design points steered three of the twelve units of both nmos
+tails. Its correction reached the first-stage nodes only through the channels of the long input and
+feedback pairs, and the loop crossed at 61 kHz to 70 kHz with -23.5 degrees to -18.4 degrees of
+margin (commit 6540b7d), leaving a lasting swing of 0.53 V after a 10 mV step.
 
 Mismatch outside CI
 -------------------
 
 ``make mc-long`` runs the mismatch rows of the typical corner over 500 samples with
 ``signoff sim`` and writes ``doc/mc_long.rst``: the yield, the worst sample and its seed. A sample
-whose run is void counts as a failure. It is not part of CI and was not rerun on this design point,
-so ``doc/mc_long.rst`` still holds the first design point's figures (commit 9badbe9).
+whose run is void counts as a failure. It is not part of CI. On this design point (commit 5cf1c89)
+every one of the 500 samples gave figures. CMRR and PSRR held in all of them, at worst 79.96 dB and
+84.02 dB, and the offset stretch row held in 93.6 %, with a standard deviation of 528 uV.

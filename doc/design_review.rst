@@ -7,8 +7,8 @@ severity, the fix taken (or the reason for none) and the test or run that shows 
 cover that does not exist yet names the part of the work that adds it, and the finding keeps its
 row on ``signoff/pending`` until then. A second review of the plan added three cases, listed after
 the first twelve, then come the later findings of the plan's review that the ac bench covers, the
-findings of the ac bench itself, the review of the second architecture (findings 20 to 23) and the
-findings of the second design point.
+findings of the ac bench itself, the review of the second architecture (findings 20 to 23), the
+findings of the second design point and those of the common-mode loop's redesign.
 
 Findings of the first review
 ----------------------------
@@ -153,14 +153,17 @@ Cases of the second review
        and B rise and hold the outputs at vss. The ac and pulse benches start from a solved
        operating point and cannot see it. It holds for the plan, found by reading; the amplifier is
        not built, so nothing was simulated.
-     - not built yet
+     - partly built; the start-up bench is not written
      - While ``rst`` is high, pfet_01v8 switches in the Rfb well tie fbp, fbn and both outputs to
-       vcm; the netlist has them. The CMFB steers at most 150 nA of each nmos tail, so the preset
-       must carry the escape. A supply ramp from 0 V, and release from both rails, at every corner.
-       The ac bench confirms the rail states: a plain operating point lands with both outputs
-       near vss, so the bench finds the working state with a common-mode servo before it measures
-       (the ac bench's chapter). The second design point adds ``rstq`` and the output gates'
-       preset; the cmfb that holds the outputs during reset and the start-up bench follow.
+       vcm, and switches across the sense pseudo-resistors tie cms to the outputs; ``rstq``
+       presets the output gates. With ``rst`` low the rail state at vss is no longer a dc
+       solution, because the correction sinks pull nodes B down with microamperes once the
+       integrator on vk rises; an operating point from nodesets at vss landed in the working state
+       or at vdd at five corners (the ac bench's chapter, the common-mode loop). The state at vdd
+       remains, because the sinks can only take current from node B, so the reset is the way out
+       of it, and the benches find the working state with aids that carry no current at it. A
+       supply ramp from 0 V, and release from both rails, at every corner, is the start-up
+       bench's.
      - ``stagm:bench:tran:startup`` and ``ina:spec:startup_gain_db``.
    * - 2
      - Mismatch runs only at tt and at fs and sf, 60 C, 1.98 V, while the tails are tightest at
@@ -249,26 +252,34 @@ Findings of the ac bench
      - The common-mode loop is unstable at every corner: -25.7 degrees to -16.7 degrees at a
        crossing of 64 kHz to 75 kHz on the first design point, and a 10 mV step of vcm at tt gave a
        lasting oscillation of the output common mode from 0.62 V to 1.06 V (``benches/cm_step.sp``).
-     - open; the locked row cm_loop_pm_deg now holds the loop. The second design point keeps the
-       first one's CMFB and misses it with -23.5 degrees to -18.4 degrees (the ac bench's chapter);
-       the CMFB that injects its correction at the first-stage nodes comes next
-     - ``ina:spec:cm_loop_pm_deg`` and its schematic row on the pending list.
+       The second design point kept that CMFB, with -23.5 degrees to -18.4 degrees.
+     - fixed on the schematic: the CMFB injects its correction at nodes B, a proportional path of
+       pair fingers and an integrator on vk that drives correction sinks (the ac bench's chapter,
+       the common-mode loop)
+     - cm_loop_pm_deg: 59.7 degrees to 65.2 degrees at the 21 corners and 55.2 degrees at worst
+       over the 180 mismatch samples (``signoff run`` at commit 37e773f); the cm_step bench settles
+       within 0.1 mV in 0.57 ms at worst; ``tests/test_cmfb.py`` against a hand calculation. The
+       extracted item waits for the layout (``ina:spec:cm_loop_pm_deg``).
    * - B
      - signoff runs ngspice with ``ngbehavior=hsa``, in which every analysis and every point of a dc
        sweep solves its operating point afresh from the nodesets, so a sweep cannot follow the
        working state, and fixed nodesets lost 18 of 30 samples at sf, 0 C, 1.62 V on a draft of the
        second design point.
      - handled in the bench
-     - The bench finds the state with a common-mode servo on the feedback nodes, copies 21 nets into
-       the nodesets and turns the servo off before it measures; no run of ``signoff run`` at commit
-       6540b7d was void, and ``test_lost_working_state_voids_the_run`` shows a lost state voids the
-       run (the ac bench's chapter, operating point).
+     - The bench finds the state with aids that carry no current at it: a common-mode servo on the
+       feedback nodes, the feedback nodes' difference and cms tied to the outputs' as their
+       pseudo-resistors do at dc, and a conductance on vk stepped down to zero. It copies 29 nets
+       into the nodesets after each step and turns every aid off before it measures. A servo on the
+       feedback nodes alone lost the five 0 C, 1.98 V corners with the new CMFB. None of the 201
+       runs of ``signoff run`` at commit 37e773f was void, and
+       ``test_lost_working_state_voids_the_run`` shows a lost state voids the run (the ac bench's
+       chapter, operating point).
    * - C
      - The sensed common mode cms has its dc level only through the CMFB pseudo-resistors, so a
        transient that starts with cms away from the outputs drives them to a rail.
-     - not built yet
-     - The reset must tie cms to the outputs' average (finding 20; pending
-       ``stagm:bench:tran:startup``).
+     - built in the netlist: while ``rst`` is high, a switch across each sense pseudo-resistor
+       pair ties cms to the outputs; not benched yet
+     - ``stagm:bench:tran:startup``.
    * - D
      - The sizer's two-pole model read 16.4 kHz and 76.4 degrees at fs, 60 C, 1.98 V on the first
        design point, where the ac bench measured 6.0 kHz and 86.5 degrees, because the tables' three
@@ -291,8 +302,11 @@ Review of the second architecture
    * - 20
      - With cms tied to vcm during reset the first stage runs to a rail and the output stage pushes
        several microamperes into the high-impedance vcm.
-     - not built yet: the CMFB of the second design point still has no reset path; the switches to
-       vcm are those of the first design point and ``rst`` stays low in every bench
+     - built in the netlist: ``rst`` closes a pfet_01v8 switch across each sense pseudo-resistor
+       pair, in the output's well, so cms follows the outputs and the loop stays closed. A dc
+       operating point with ``rst`` high found that reset state, with 0.5 nA to 3 nA into vcm, at
+       two cold corners, and at four others a second state in which the outputs drag vcm, and
+       vocm with it, to vdd (finding J)
      - ``stagm:bench:tran:startup``; the start-up bench prints the current drawn from vcm.
    * - 21
      - Cq stores node A's reset level, and the output pmos gate recovers only through its
@@ -303,11 +317,14 @@ Review of the second architecture
    * - 22
      - The headroom check put the feedback pair at vcm, and the supply moved the pmos tails.
      - fixed in the sizer: the feedback pair's tail and devices are checked with the output common
-       mode 20 mV either way of the sizer's level, three times the output common mode's standard
-       deviation over 30 samples; the pmos bias mirror is cascoded, which cut the tail's change over
-       the supply from 16 nA to 19 nA to 5.0 nA (finding F). The cms switch comes with the CMFB.
+       mode 25 mV either way of the sizer's level, three times the output common mode's standard
+       deviation over 30 samples (8.3 mV at commit 37e773f); the pmos bias mirror is cascoded, which
+       cut the tail's change over the supply from 16 nA to 19 nA to 5.0 nA (finding F); the
+       integrator gives the CMFB a dc transconductance 1700 to 2700 times its crossing's need and
+       the positive loop's. The cms switches and the sense pseudo-resistors sit in the outputs'
+       wells, whose dc level is the output common mode.
      - ``test_each_feedback_pair_condition_counts_the_cmfb_offset`` (a case just past each limit);
-       least VDS 0.162 V in the sizer with the shift; the tail's change in
+       least VDS 0.176 V in the sizer with the shift; the tail's change in
        ``test_tail_change_over_the_supply_agrees_with_a_second_simulation``; the cold mismatch rows
        with no void run in 90 samples.
    * - 23
@@ -354,6 +371,59 @@ Findings of the second design point
        4 x 5/4 um where 5/1 um would serve
      - ``test_output_pmos_psrr_bound_holds``, and the listed miss
        ``test_output_pmos_psrr_term_agrees_with_a_second_simulation``, an expected failure.
+
+Findings of the common-mode loop's redesign
+-------------------------------------------
+
+The architecture's common-mode loop paragraph asks for pfet_01v8 correction sources from vdd into
+nodes A, long and in strong inversion, carrying about a tenth of the stage current. The design
+injects at nodes B instead, with nfet_01v8 sinks of six 5/20 um units in series, because the error
+amplifier's pmos pair can drive a sink's gate to either rail but cannot bring a pfet's gate near
+vdd less its VSG at 1.98 V, and because sinks at B remove the rail state at vss. The tables end at
+six units of 5 um width, so the sinks stay in moderate inversion; their noise, mostly the shot
+noise of their current, is 0.39 uVrms to 0.49 uVrms, inside the 0.5 uVrms budget line. A flat-gain
+error amplifier with a crossing below the output pole leaves the loop a dc transconductance of a
+few tens of nanosiemens, which the pmos tails' spread over the supply and corners (about 15 nA)
+turns into output common-mode errors of a few hundred millivolts, so the loop has an integral path.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 26 36
+
+   * - no.
+     - failing case
+     - status
+     - covered by
+   * - H
+     - With the pmos bias diode and its mirror one unit each, their mismatch moved every pmos tail
+       against every nmos tail by 3.9 % at one standard deviation, about 23 nA on the first stage,
+       against correction sinks of about 25 nA: at sf, 0 C, 1.62 V one sample of 30 left the sinks
+       without current, the output common mode drifted and the working state was lost.
+     - fixed: MPB and MNB2 (and MNB2K) have four units each, 2.1 % at one standard deviation, for
+       75 nA more supply current
+     - the correction sinks carry 9.5 nA to 35.9 nA over the 180 mismatch samples, and no run is
+       void (``signoff run`` at commit 37e773f).
+   * - I
+     - Below the output pole MP13's gate-drain capacitance, 1.4 fF, times the output stage's gain
+       loads the quasi-floating gate about as much as Cq, so the gate takes 0.47 of node A in band,
+       not 0.83. The sizer's loop gain at 20 Hz read 31 % above ngspice.
+     - fixed in the sizer's model for the dc gain; Cq is still chosen on the share without it
+     - ``test_gate_drain_capacitance_agrees_with_a_second_simulation``, ``test_band_share_by_hand``
+       and ``make proof`` (loop gain at 20 Hz within 12.9 %).
+   * - J
+     - With ``rst`` high the outputs are tied to vcm and vocm is vcm's copy, so the CMFB sees no
+       error if vcm itself moves. A dc operating point found a state in which the output stage
+       drags vcm to vdd, the cmfb pair runs out of room and vk turns the sinks fully on, at tt,
+       37 C, 1.8 V, ff, 60 C, 1.98 V, fs, 0 C, 1.62 V and fs, 60 C, 1.98 V.
+     - open; found on copies of the bench, not yet in a transient
+     - ``stagm:bench:tran:startup``: the start-up bench must show whether a supply ramp reaches it,
+       and prints vcm's excursion during reset.
+   * - K
+     - With the integrator's dc gain near 1e5 and nodes that see femtosiemens at 0 C, Newton's
+       method from fixed nodesets, and a servo on the feedback nodes alone, reached the working
+       state at some corners and samples only.
+     - handled in the benches (finding B)
+     - no void run in ``signoff run`` at commit 37e773f.
 
 Pseudo-resistor leakage study
 -----------------------------

@@ -7,11 +7,11 @@ count, the operating point at tt, 37 C, 1.8 V and the predictions at each of the
 ``make netlist`` renders ``netlist/ina.spice`` from it through ``templates/ina.spice.j2``, and
 ``make proof`` compares the predictions with ngspice. Both files are generated, and CI rebuilds the
 design point and the netlist and compares them with the committed ones. Unless a figure names
-another run, it comes from ``make size`` and ``make proof`` on commit 6540b7d, where the sizer took
-about 70 s on one core and the check 23 s.
+another run, it comes from ``make size`` and ``make proof`` on commit 37e773f, where the sizer took
+about 60 s on one core and the check about 25 s.
 
-This is the second design point. The first one and the reason it was replaced are at the end of
-this chapter.
+This is the second design point with its common-mode loop redesigned. The first design point and
+the reason it was replaced are at the end of this chapter.
 
 The circuit
 -----------
@@ -36,15 +36,15 @@ to its ``m``, because the kit's threshold mismatch falls with the square root of
    * - MN1 to MN4, input and feedback nmos
      - nfet_01v8
      - 18 x 5 / 20
-     - 148 nA
+     - 137 nA
    * - MPT1, MPT2, pmos tails
      - pfet_01v8
      - 12 x 5 / 2
      - 296 nA
-   * - MNT1, MNT2 and MNC1, MNC2, nmos tails, fixed and cmfb parts
+   * - MNT1, MNT2 and MNU1, MNU2, nmos tails and their trim fingers
      - nfet_01v8
-     - 9 x 5 / 4 and 3 x 5 / 4
-     - 218 nA and 78 nA
+     - 11 x 5 / 4 and 1 x 5 / 20
+     - 266 nA and 6.6 nA
    * - MP11, MP12 and MN11, MN12, floating class-AB pairs
      - pfet_01v8_lvt in wells on their sources, nfet_01v8
      - 12 x 5 / 1 and 6 x 5 / 2
@@ -75,17 +75,25 @@ to its ``m``, because the kit's threshold mismatch falls with the square root of
      - 25 nA and 23 nA
    * - reference diode MNB and its cascode MNBK, mirror MNB2 and its cascode MNB2K, pmos bias diode MPB
      - nfet_01v8 5 / 4 (MNBK 4 x 5 / 4), pfet_01v8 5 / 2
-     - whole multiples of one unit
+     - one unit for MNB, four for the others
      - 25 nA per unit
-   * - cmfb pair, its tail and diode
-     - pfet_01v8_lvt 2 x 5 / 4, pfet_01v8, nfet_01v8
-     - 4 and 2 units
-     - 99 nA in the tail
+   * - cmfb pair MPC1, MPC1M, MPC2, MPC2M, MPCB1, MPCB2 and its tail MPTC
+     - pfet_01v8_lvt, pfet_01v8
+     - 16 x 5 / 2 a side, 2 units
+     - 1.5 nA per finger, 50 nA in the tail
+   * - cmfb mirrors MNCS, MNCX, MNCR, MNCM and MPCD, MPCX
+     - nfet_01v8 and pfet_01v8 units
+     - diodes of 8 units, outputs of one
+     - 1.5 nA and 0.2 nA
+   * - correction sinks MNK1, MNK2
+     - nfet_01v8
+     - 1 x 5 / (6 x 20)
+     - 26 nA
    * - Rfb, the cmfb sense resistors and the output gate resistors
      - pfet_01v8 diode pairs
      - 0.42 / 1
      - none
-   * - reset and preset switches, the rst and rstq inverters
+   * - reset and preset switches, the cms switches, the rst and rstq inverters
      - pfet_01v8 (nfet_01v8 in the inverters)
      - 0.42 / 0.15
      - none
@@ -100,8 +108,8 @@ to its ``m``, because the kit's threshold mismatch falls with the square root of
      - 2
      - 412 fF
    * - Cd, two anti-parallel halves
-     - 40 and 40
-     - 16.5 pF
+     - 41 and 40
+     - 16.7 pF
    * - Cc, each side, output to node A
      - 3
      - 618 fF
@@ -114,10 +122,16 @@ to its ``m``, because the kit's threshold mismatch falls with the square root of
    * - cmfb sense, each side
      - 2
      - 412 fF
+   * - Ck, vk to vss
+     - 14
+     - 2.89 pF
 
-The currents are the budget's: 25 nA of reference, a 300 nA tail for each transconductor, 100 nA
-of output quiescent current on each side, 25 nA in each replica and 100 nA in the CMFB. The vcm
-generator draws 75 nA and the output pmos replica 25 nA, so the supply current is 1.10 uA at tt.
+The currents are the budget's: 25 nA of reference, a 300 nA pmos tail for each transconductor,
+100 nA of output quiescent current on each side and 25 nA in each replica. The nmos tails carry
+273 nA each, the cmfb's correction sinks take the rest of each first-stage node's current, about
+26 nA, and the cmfb's pair draws 50 nA. The pmos bias diode runs at 100 nA, four units, so that its
+mismatch against the tails stays well inside the sinks' current. The vcm generator draws 75 nA and
+the output pmos replica 25 nA, so the supply current is 1.13 uA at tt.
 
 The common-mode level
 ---------------------
@@ -137,8 +151,13 @@ because the plain mirror's output conductance moved every pmos unit by 6 % over 
 16 nA to 19 nA per tail in ngspice whatever the tail length (finding F of the design review). With
 the cascode the tail current moves by 5.0 nA between 1.62 V and 1.98 V at tt, 0 C
 (``tests/test_output_stage.py``), where the sizer predicts 6.1 nA. The sizer takes the shortest pmos
-unit of 2, 4 and 8 um whose tail moves by at most a tenth of the cmfb's steering current (7.5 nA),
-and the design point gives the change for every process and temperature (``[supply]``).
+unit of 2, 4 and 8 um whose tail moves by at most 30 % of one correction sink's nominal current
+(7.5 nA), and the design point gives the change for every process and temperature (``[supply]``).
+
+MPB and MNB2 have four units each. With one unit each, their mismatch against the tails moved every
+pmos tail against every nmos tail by 3.9 % at one standard deviation, about 23 nA on the first
+stage's 600 nA, and one sample in 30 at sf, 0 C, 1.62 V left the correction sinks without current.
+With four units it is 2.1 %.
 
 The quasi-floating output gates
 -------------------------------
@@ -156,6 +175,14 @@ Below that corner the output pmos is a current source, so the common-mode loop a
 common mode pass through MN13 and MN14 alone. Above it MP13 and MN13 push and pull as a class-AB
 pair, and the sizer's loop model counts MP13's gm times the share of node A at its gate.
 
+Below the output pole, near 200 Hz, the output swings by the output stage's gain against the gate,
+and MP13's gate-drain capacitance (0.36 fF per 5 um finger, a figure from an ngspice ac run that
+``tests/test_output_stage.py`` repeats, since the tables hold only the total gate capacitance)
+then draws about as much current as Cq passes. The gate takes 0.47 of node A in band rather than
+0.83, and ngspice measures 0.474 at 1 Hz. The sizer uses the in-band share for the dc gain of the
+output stage and the other for its gm at the loop's crossing. Cq is still chosen on the share
+without the Miller load, so in band the class-AB pair leans on MN13 more than 0.8 would suggest.
+
 The supply reaches the output pmos VSG through the gate capacitance that Cq does not hold, so a
 threshold difference between MP13 and MP14 turns supply ripple into a differential current. The
 sizer bounds that term: the pmos gm difference times the supply's share of VSG, referred to the
@@ -169,13 +196,36 @@ gate gives 99.3 dB at tt where the bound reads 83.7 dB, so the output pmos are 4
 listed expected failure. It is a miss of the project's own model, not of a specification row, so
 it has no row of its own on ``signoff/pending``, which holds only the locked rows.
 
+The common-mode loop
+--------------------
+
+The circuit and its measured figures are in the ac bench's chapter. The sizer finds each correction
+sink's current from the first-stage node's balance: half of both pmos tails' current and the
+proportional fingers' current in, half of both nmos tails' current out. It refuses a corner where
+that leaves the sinks nothing, and writes the current to the design point (19.9 nA to 32.4 nA over
+the corners, 25.9 nA at tt). vk follows as the sinks' gate voltage at that current. The mirrors'
+two outputs on vk see different VDS, and the current they leave over shifts the output common mode
+by that current over the integrator's transconductance (0.3 mV at tt).
+
+Its loop model injects the error times the proportional path's transconductance (half the gm of
+the fingers into one node B) plus the integrator's (one finger's gm over the mirror's division,
+times the sink's gm, over vk's capacitance and conductance) into node B, passes it through the
+differential loop's first-stage and output-stage model, and closes the feedback pair's positive
+loop through the feedback nodes' divider of Rfb and Cfb against the pair's gates. It reads the loop
+gain as the ac bench does. Ck is the least number of units that keeps 65 degrees in this model at
+every corner, 14 units. The model reads 65.0 degrees to 69.6 degrees and 5.7 kHz to 7.3 kHz, and
+ngspice 59.7 degrees to 65.2 degrees and 5.4 kHz to 6.7 kHz, so the model is up to 8 degrees
+optimistic at 60 C, and the 65 degrees leave for that and for mismatch. The sizer also refuses a
+dc transconductance under ten times the positive loop's (it is 1700 to 2700 times), and correction
+noise over the 0.5 uVrms budget line at any corner.
+
 Headroom
 --------
 
 The sizer checks the five conditions of the architecture at all 21 corners with body effect, and
-the feedback pair's tail and devices with their gates at the output common mode moved by 20 mV
-either way, the cmfb's offset over mismatch (three times the 6.1 mV standard deviation of the
-output common mode over the 30 samples of the ac bench at tt). Every VDS must be at least 0.15 V,
+the feedback pair's tail and devices with their gates at the output common mode moved by 25 mV
+either way, the cmfb's offset over mismatch (three times the 8.3 mV standard deviation of the
+output common mode over the 30 samples of the ac bench at tt, commit 37e773f). Every VDS must be at least 0.15 V,
 and the sizer refuses less with the condition, the corner and the shortfall. The search keeps
 25 mV more in its quick model. Among the pairs that keep it and meet the noise budget it takes the
 least pair area, and then the floating pmos that leaves the largest least VDS.
@@ -189,43 +239,48 @@ least pair area, and then the floating pmos that leaves the largest least VDS.
      - corner of the least
    * - pmos tail
      - 0.258 V
-     - 0.255 V
+     - 0.254 V
      - sf, 0 C, 1.62 V
    * - input pmos
-     - 0.200 V
-     - 0.197 V
-     - ss, 0 C, 1.62 V
+     - 0.206 V
+     - 0.203 V
+     - sf, 0 C, 1.62 V
    * - floating pair
      - 0.222 V
      - 0.227 V
      - fs, 60 C
    * - input nmos
-     - 0.273 V
-     - 0.270 V
+     - 0.271 V
+     - 0.263 V
      - sf, 60 C
    * - nmos tail
-     - 0.182 V
-     - 0.188 V
-     - fs, 0 C, 1.98 V
-   * - feedback nmos tail, output common mode 20 mV low
-     - 0.162 V
-     - (0.188 V without the shift)
-     - fs, 0 C, 1.98 V
+     - 0.201 V
+     - 0.202 V
+     - fs, 0 C, 1.62 V
+   * - feedback nmos tail, output common mode 25 mV low
+     - 0.176 V
+     - (0.202 V without the shift)
+     - fs, 0 C, 1.62 V
+   * - cmfb devices that carry its signal
+     - 0.328 V
+     - 0.333 V
+     - fs, 60 C, 1.62 V
 
 The ngspice column comes from ``signoff sim signoff/ina.toml headroom --schematic --samples 0`` at
-commit fc5919c. ``benches/headroom.sp`` finds the ac bench's working state at every corner and
-prints the VDS of every device of the stack. Every device of the bias, replica and CMFB branches
-keeps at least 0.22 V in the sizer's model.
+commit 37e773f. ``benches/headroom.sp`` finds the ac bench's working state at every corner and
+prints the VDS of every device of the stack and of the cmfb's tail, pair fingers, mirror outputs
+and sinks. Every device of the bias and replica branches keeps at least 0.198 V in the sizer's
+model.
 
 Noise
 -----
 
-At tt each transconductor gives 1.90 uVrms and Rfb 0.24 uVrms from 1 Hz to 350 Hz, 2.69 uVrms in
-all. The nmos of the pairs carries most of it. The flicker corner of the input pair is 66 Hz against
-the target of 1 Hz, which stays on the pending list. With the input quad at a quarter of its area
-the sizer predicts 2.89 uVrms to 3.34 uVrms, inside the 4 uVrms row, so the planted fault of the
-quarter-area quad will not fail that row (finding 8) and stands as a listed miss. The expected NEF
-is 5.6 at tt, against the stretch row's 3 (finding 11).
+At tt each transconductor gives 1.90 uVrms, Rfb 0.23 uVrms and the cmfb's correction 0.45 uVrms
+from 1 Hz to 350 Hz, 2.74 uVrms in all. The nmos of the pairs carries most of it. The flicker
+corner of the input pair is 63 Hz against the target of 1 Hz, which stays on the pending list. With
+the input quad at a quarter of its area the sizer predicts 2.95 uVrms to 3.42 uVrms, inside the
+4 uVrms row, so the planted fault of the quarter-area quad will not fail that row (finding 8) and
+stands as a listed miss. The expected NEF is 5.8 at tt, against the stretch row's 3 (finding 11).
 
 Figures against the specification
 ---------------------------------
@@ -239,33 +294,37 @@ Figures against the specification
      - tt
    * - gain_db
      - 39 dB to 41 dB
-     - 39.94 dB (ff, 60 C, 1.98 V) and 40.00 dB (tt, 0 C, 1.98 V)
-     - 39.96 dB
+     - 40.01 dB (ff, 60 C, 1.98 V) and 40.06 dB (tt, 0 C, 1.62 V)
+     - 40.03 dB
    * - noise_uvrms
      - at most 4 uVrms
-     - 2.95 uVrms (fs, 60 C, 1.62 V)
-     - 2.69 uVrms
+     - 2.99 uVrms (fs, 60 C, 1.62 V)
+     - 2.74 uVrms
    * - idd_ua
      - at most 2 uA
-     - 1.11 uA (ff, 60 C, 1.98 V)
-     - 1.10 uA
+     - 1.13 uA (ff, 60 C, 1.98 V)
+     - 1.13 uA
    * - bw_hz
      - at least 350 Hz
-     - 22.1 kHz (fs, 60 C, 1.62 V)
-     - 23.4 kHz
+     - 20.9 kHz (fs, 60 C, 1.62 V)
+     - 22.4 kHz
+   * - cm_loop_pm_deg
+     - at least 45 degrees
+     - 65.0 degrees (fs, 0 C, 1.62 V)
+     - 67.6 degrees
    * - phase_margin_deg (stretch)
      - at least 45 degrees
-     - 65.4 degrees (sf, 0 C, 1.98 V)
-     - 65.6 degrees
+     - 66.4 degrees (sf, 0 C, 1.62 V)
+     - 66.7 degrees
    * - nef (stretch)
      - at most 3
-     - 5.97 (fs, 0 C, 1.62 V)
-     - 5.6
+     - 6.16 (fs, 0 C, 1.62 V)
+     - 5.8
 
-The loop gain at 20 Hz is between 50.0 dB and 53.1 dB and the open-loop gain at 20 Hz between
-90.0 dB and 93.1 dB. The high-pass corner of Rfb and Cfb stays below 0.56 Hz at every corner. The
+The loop gain at 20 Hz is between 48.4 dB and 51.5 dB and the open-loop gain at 20 Hz between
+88.5 dB and 91.6 dB. The high-pass corner of Rfb and Cfb stays below 0.56 Hz at every corner. The
 tails' output conductance acting on 0.5 mV of pair offset (the second review, case 2) leaves at
-least 82.0 dB of CMRR (sf, 0 C, 1.62 V), and the sizer refuses less than the cold CMRR row's 70 dB
+least 82.3 dB of CMRR (sf, 0 C, 1.62 V), and the sizer refuses less than the cold CMRR row's 70 dB
 plus 6 dB.
 
 Prediction check
@@ -280,18 +339,22 @@ for gain, loop gain, bandwidth, phase margin, supply current and input-referred 
 must agree with the design point within 20 %. A miss fails unless ``signoff/pending`` lists it as
 ``stagm:proof:ina:DEVICE:FIGURE``, and a listed miss that holds fails too.
 
-On commit 6540b7d all 274 figures agreed. The largest errors were 4.9 % for a drain current (MN11),
-8.3 % for gm (the stacked level diode MNVA), 0.9 % for VGS (MNVB), 2.3 % for VDS (MNC2) and 8.2 % for
-a noise density (the short follower MNVB at 100 Hz). For the amplifier the gain agreed within
-0.1 %, the loop gain at 20 Hz within 8.6 %, the bandwidth within 18.1 % (23.4 kHz against
-19.8 kHz), the phase margin within 2.8 degrees, the integrated noise of the devices within 2.9 %
-and the output common mode within 7 mV. One fault of the model was mended on the way: the mirror's
-cascode node was solved with the reference's bulk voltage, which put MNB2K's current 35 % high.
+On commit 37e773f all 340 figures agreed. The largest errors were 8.4 % for a drain current (MPC1M,
+one cmfb finger), 15.9 % for gm (the six-unit stack of a correction sink), 1.1 % for VGS (MPC1M),
+3.3 % for VDS (MNU2) and 12.9 % for a noise density (MPCX at 100 Hz). For the amplifier the gain
+agreed within 0.1 %, the loop gain at 20 Hz within 12.9 %, the bandwidth within 18.4 % (22.4 kHz
+against 18.9 kHz), the phase margin within 2.4 degrees, the integrated noise of the devices within
+1.9 % and the output common mode within 10 mV. Without the output pmos gate's Miller load the loop
+gain at 20 Hz read 31 % high, because ngspice's output stage gives 397 where a share of 0.83 gives
+472; the second design point's check had hidden that behind a first stage that ngspice gave more
+gain than its model.
 
 Further figures are compared with separate ngspice decks in ``tests/test_output_stage.py``: the
-share of node A at the output pmos gate (0.832), the gate's high-pass corner at 37 C and 60 C, the
-pmos tail's change over the supply, and the output pmos PSRR term, whose bound holds and whose
-value misses as described above.
+share of node A at the output pmos gate (0.832), the output pmos's gate-drain capacitance, the
+gate's high-pass corner at 37 C and 60 C, the pmos tail's change over the supply, and the output
+pmos PSRR term, whose bound holds and whose value misses as described above. ``tests/test_cmfb.py``
+compares the common-mode loop's crossing and margin, and the correction sinks' current, with the
+ac bench at tt.
 
 The first design point
 ----------------------
@@ -308,9 +371,9 @@ change to the present circuit.
 Open items
 ----------
 
-- The flicker corner (66 Hz) misses the 1 Hz target (``stagm:sizer:flicker_corner_hz``).
-- The common-mode loop is unstable at every corner, because the CMFB is unchanged in this design
-  point. Its redesign is the next step (``ina:spec:cm_loop_pm_deg``).
+- The flicker corner (63 Hz) misses the 1 Hz target (``stagm:sizer:flicker_corner_hz``).
+- The sizer's common-mode loop model is up to 8 degrees optimistic at 60 C, and Cq is chosen on
+  the output gate's share without its Miller load.
 - The output pmos PSRR term is a bound 15 dB under ngspice (the expected failure
   ``test_output_pmos_psrr_term_agrees_with_a_second_simulation``).
 - Start-up from either rail is not benched (``stagm:bench:tran:startup``).
