@@ -257,7 +257,10 @@ The correction's noise is differential, because each node B has its own sink and
 fingers, and its shot noise is the larger part. The sizer puts it at 0.39 uVrms to 0.49 uVrms over
 the corners (0.45 uVrms at tt), inside the 0.5 uVrms budget line, which also holds the output stage
 that the sizer does not count. Without it the sizer's total at tt would be 2.70 uVrms instead of
-2.74 uVrms, in power.
+2.74 uVrms, in power. A second simulation agrees: the device noise of the proof's amplifier deck at
+tt (Rfb's term aside) is 2.639 uVrms with the sinks and 2.614 uVrms with each replaced by a noiseless
+source of its 24.1 nA, so the sinks give 0.36 uVrms, where the sizer gives them 0.42 uVrms. That run
+used a copy of ``build/proof/amplifier/amplifier.sp`` at commit 37e773f and is not part of CI.
 
 While ``rst`` is high, a pfet_01v8 switch across each sense pseudo-resistor pair, in the output's
 well, ties cms to the outputs, so the loop stays closed during reset (finding 20). A dc operating

@@ -161,7 +161,8 @@ def gate_drain():
 vs s 0 dc {{vdd}}
 vg g 0 dc {DESIGN['node']['rq']}
 vd d 0 dc {DESIGN['prediction']['output_cm_v']} ac 1
-x1 d g s s sky130_fd_pr__pfet_01v8 w={device['w']} l={device['l']} ad={device['ad']} as={device['ad']} pd={device['pd']} ps={device['pd']} mult=1 m=1
+x1 d g s s sky130_fd_pr__pfet_01v8 w={device['w']} l={device['l']} ad={device['ad']} as={device['ad']}
++ pd={device['pd']} ps={device['pd']} mult=1 m=1
 .control
 ac lin 1 1k 1k
 let cgd = abs(imag(i(vg))) / (2 * pi * 1000)
