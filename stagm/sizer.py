@@ -474,6 +474,10 @@ def operate(models, design, corner):
     vcm, abp, abn, rq = nodes["vcm"], nodes["abp"], nodes["abn"], nodes["rq"]
     out = vcm
     a, b = vcm + 0.3, 0.55
+    # the cmfb pair sits at vcm on both inputs, so its bias does not move while the stage settles
+    cmfb = _cmfb(models, design, vdd, vsg_b, vcm)
+    front = models.small(replace(design.device("mpc2"), fingers=1), cmfb["spc"] - vcm, cmfb["spc"],
+                         vdd - cmfb["spc"])["gm"] * CMFB_MIRROR / CMFB_DIVISION
     previous = None
     for step in range(SETTLE_STEPS):
         in_p, spi = _p_side(models, design, "mpt1", "mp1", vcm, vdd, vsg_b, a)
@@ -481,7 +485,6 @@ def operate(models, design, corner):
         pushed = in_p + fb_p
         in_n, sni = _n_side(models, design, "mnt1", "mnu1", "mn1", vcm, vb, b)
         fb_n, snf = _n_side(models, design, "mnt2", "mnu2", "mn3", out, vb, b)
-        cmfb = _cmfb(models, design, vdd, vsg_b, vcm)
         # each node B takes half of both pmos pairs' current and the proportional fingers' current; its
         # nmos pair devices and its correction sink carry it away
         correction = pushed / 2 + cmfb["proportional"] - (in_n + fb_n) / 2
@@ -492,8 +495,6 @@ def operate(models, design, corner):
         # the integrator settles where its mirrors balance on vk; the current they leave over at a balanced
         # pair moves the sensed common mode by that current over the integrator's transconductance
         excess, cpd = _integrator(models, design, vdd, cmfb, vk)
-        front = models.small(replace(design.device("mpc2"), fingers=1), cmfb["spc"] - vcm, cmfb["spc"],
-                             vdd - cmfb["spc"])["gm"] * CMFB_MIRROR / CMFB_DIVISION
         out = vcm + excess / front
 
         # the output pmos carries what its gate level rq gives it, and the nmos matches it through b
@@ -784,8 +785,8 @@ def cm_response(point, caps, unit, figures, conductance=0.0):
     pair's tails turn the feedback nodes' common mode into current out of the first stage, a positive loop.
     The feedback nodes follow the output's common mode through Rfb (conductance, S) and Cfb against the
     feedback pair's gates, so the positive loop is whole at dc and weak above the Rfb corner. The loop gain
-    is read as the ac bench reads it, from the response H
-    to the reference vocm and H0 = H at 1 Hz, as (H / H0) / (1 - H / H0).
+    is read as the ac bench reads it, from the response H to the reference vocm and H0 = H at 1 Hz, as
+    (H / H0) / (1 - H / H0).
     """
     devices = point["devices"]
     proportional = devices["mpcb1"]["gm"] / 2
@@ -907,7 +908,7 @@ def unit_length(models_by_corner, corners):
 
     Returns the length and, for each process and temperature, the tail's change in A.
     """
-    steering = CORRECTION_A
+    correction = CORRECTION_A
     supplies = sorted({corner.vdd for corner in corners})
     low, high = supplies[0], supplies[-1]
     for length in PMOS_UNIT_LENGTHS:
@@ -928,10 +929,10 @@ def unit_length(models_by_corner, corners):
                 vb, vsg_b, _ = _bias_point(models, design, vdd)
                 currents.append(models.current(design.device("mpt1"), vsg_b, 0.25 + vdd - low))
             changes[key] = currents[1] - currents[0]
-        if max(changes.values()) <= SUPPLY_SHARE * steering:
+        if max(changes.values()) <= SUPPLY_SHARE * correction:
             return length, changes
     raise SizingError(f"no pmos unit length of {', '.join(f'{value:g}' for value in PMOS_UNIT_LENGTHS)} um keeps "
-                      f"the tail's change over the supply within {SUPPLY_SHARE * steering * 1e9:.1f} nA")
+                      f"the tail's change over the supply within {SUPPLY_SHARE * correction * 1e9:.1f} nA")
 
 
 def choose_devices(models_by_corner, corners):
@@ -1073,9 +1074,11 @@ def _feedback_capacitors(points, corners, rows, unit, cfb, cp, cq, cv):
 
 def _correction_capacitor(points, corners, caps, unit, conductance):
     """The least Ck on vk that keeps the common-mode loop's margin at every corner."""
+    # Ck moves nothing of the differential loop, so its figures are solved once
+    figures = {corner.name: response(points[corner.name], caps, unit) for corner in corners}
     for units in range(0, MAX_UNITS + 1):
         trial = dict(caps, ck=units)
-        worst = min(cm_response(points[corner.name], trial, unit, response(points[corner.name], trial, unit),
+        worst = min(cm_response(points[corner.name], trial, unit, figures[corner.name],
                                 conductance[corner.name])["cm_pm_deg"] for corner in corners)
         if worst >= CM_PM_MIN_DEG:
             return trial
@@ -1253,7 +1256,7 @@ def design_text(result, command):
                        "from each output pmos gate to rq, in one well on rq",
         "cmfb_sense": f"{P} pairs of {RFB_W:g}/{RFB_L:g} um and a reset switch of {RFB_W:g}/{SWITCH_L:g} um "
                       "across each, wells on the outputs",
-        "cmfb": f"lvt pair of {CMFB_SIDE} fingers a side on {CMFB_TAIL_UNITS} unit of tail; {CMFB_PROPORTIONAL} "
+        "cmfb": f"lvt pair of {CMFB_SIDE} fingers a side on {CMFB_TAIL_UNITS} units of tail; {CMFB_PROPORTIONAL} "
                 f"reference fingers into each node B, {CMFB_MIRROR} of each side into the mirrors that "
                 "integrate on vk; correction sinks from each node B on vk",
         "mim_unit_f": _float(unit), "mim_unit_um": MIM_UNIT,

@@ -268,7 +268,7 @@ def test_node_a_is_refused_when_the_floating_nmos_carries_it_all(sized):
 def test_pmos_unit_is_the_shortest_within_its_share(monkeypatch, longer):
     corners, _ = sizer.read_limits()
     models = {corner.name: sizer.Models(corner, sizer.lookup.TABLES) for corner in corners}
-    steering = sizer.CORRECTION_A
+    correction = sizer.CORRECTION_A
     monkeypatch.setattr(sizer, "SUPPLY_SHARE", 1.0)
     worst = {}
     for length in (2.0, 8.0):
@@ -278,7 +278,7 @@ def test_pmos_unit_is_the_shortest_within_its_share(monkeypatch, longer):
     # a share just under the short unit's change picks the long one, just over it the short one
     edge = worst[2.0] * (0.99 if longer else 1.01)
     monkeypatch.setattr(sizer, "PMOS_UNIT_LENGTHS", (2.0, 8.0))
-    monkeypatch.setattr(sizer, "SUPPLY_SHARE", edge / steering)
+    monkeypatch.setattr(sizer, "SUPPLY_SHARE", edge / correction)
     assert sizer.unit_length(models, corners)[0] == (8.0 if longer else 2.0)
 
 
