@@ -4,7 +4,7 @@ PY := $(VENV)/bin/python
 READY := $(VENV)/.ready
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all layouts tables tables-tt size netlist rebuild proof loop-probe test mc-long study-rfb study-tables clean
+.PHONY: all layouts tables tables-tt size netlist rebuild proof loop-probe test mc-long overload-mc overload-cases study-rfb study-tables clean
 
 all: layouts size netlist
 
@@ -52,6 +52,15 @@ test: layouts tables-tt rebuild proof
 # the mismatch rows over 500 samples at the typical corner, outside CI
 mc-long: $(READY)
 	$(PY) -m stagm.mc_long --out doc/mc_long.rst
+
+# the overload bench over 30 mismatch samples at tt and at sf, 0 C, 1.62 V, outside CI
+overload-mc: $(READY)
+	signoff sim signoff/ina.toml overload --corner tt_37c_1v80,sf_0c_1v62 --schematic --samples 30 --out build/overload-mc
+
+# the design review's overload cases (differences of 5 mV to 100 mV, common-mode shifts, outputs pulled
+# to either rail) at tt and at fs, 60 C, 1.98 V, outside CI
+overload-cases: $(READY)
+	signoff sim signoff/studies/overload_cases.toml overload_cases --corner tt_37c_1v80,fs_60c_1v98 --schematic --samples 0 --out build/overload-cases
 
 study-rfb: $(READY)
 	$(PY) -m stagm.rfb --out build/rfb --csv doc/rfb_leakage.csv

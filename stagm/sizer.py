@@ -59,6 +59,22 @@ CMFB_SIDE = 16
 CMFB_PROPORTIONAL = 4
 CMFB_MIRROR = 1
 CMFB_DIVISION = 16
+# conditional integration: with rst low each mirror output sits on a copy of the other side's mirror
+# current that is CONDITIONAL_RATIO times wider, so the mirrors integrate near balance and stop once the
+# pair is steered so far that the other side carries less than 1 / CONDITIONAL_RATIO of this one's.
+# While rst is high a switch bypasses each limit, so that the reset can still bring vk to its working
+# level from wherever power-up left it. The large-signal check holds both outputs' common mode
+# RAIL_ERROR_V from vocm for HOLD_S, three times the overloads of the specification, with rst low: the
+# integrator's leak over that hold must move the correction sinks by less than the proportional path
+# can push back, with the leak's threshold and the proportional fingers each at three sigma of
+# mismatch. The starved mirrors leak their off-current, (ratio - 1) times over, so the ratio trades
+# the hold against the integrator's gain, which the limits' source degeneration lowers: a ratio of 2
+# kept 10 ms at every corner but a quarter of the gain, and the worst CMRR of 30 samples at tt fell to
+# 71.0 dB; a ratio of 4 keeps half the gain and 4 ms at sf, 60 C, 1.98 V.
+CONDITIONAL_RATIO = 4
+RAIL_ERROR_V = 0.3
+HOLD_S = 3e-3
+MISMATCH_SIGMAS = 3.0
 # the replica tail under vcm sinks the two replicas of the nmos input device and the follower
 LEVEL_TAIL_UNITS = 3
 # the pmos bias diode and the cascoded mirror that feeds it: four units each, so that their mismatch
@@ -155,6 +171,21 @@ class Device:
 # inversion at one unit of current, so that its gm stays small
 CMFB_FINGER = Device(LVT, FINGER, 2.0)
 CORRECTION = Device(N, FINGER, LONG, 1, 6)
+
+# well followers, one per output: an nfet pair on half a unit of tail with an lvt mirror, whose range
+# reaches within 0.1 V of vdd. Each floor device has 1/80 of the pair device's W/L, so it takes over
+# when the output falls about 0.16 V below its gate. The mirror's VSD differs by about 0.9 V between
+# the diode and the output, so its channel-length modulation sets the follower's systematic offset;
+# 5/8 fingers left about three times the offset of the two 5/20 units in series drawn here. The floor
+# devices add 1/40 to the output side at balance, about 1 mV more. Two more such devices on the well's
+# side would cancel that, but a diode-connected stack of units on the well took the start-up bench's
+# ramp from 0 V at sf, 60 C, 1.62 V from 7 s to over 300 s of one core. The pair's
+# fingers are 5/4, because their gates load the outputs: with 5/20 fingers the common-mode loop lost
+# 4 degrees at tt in ngspice, and with 5/8 fingers the model kept 64.6 degrees at sf, 0 C, 1.98 V.
+WELL_TAIL = Device(N, FINGER, 8.0)
+WELL_PAIR = Device(N, FINGER, 4.0, 4)
+WELL_FLOOR = Device(N, FINGER, LONG, 1, 4)
+WELL_LOAD = Device(LVT, FINGER, LONG, 2, 2)
 
 
 def read_limits(path=LIMITS):
@@ -340,10 +371,26 @@ def _unit_devices(choice):
     for name in ("msp", "msn"):
         devices[name] = Device(P, RFB_W, SWITCH_L, role="reset switch")
     devices["mso"] = Device(N, RFB_W, SWITCH_L, role="reset switch between the outputs")
+    # at vgs = 0, which an output at vdd gives them, a 0.42/0.15 um switch leaks 1.1 nA at fs, 60 C, 1.98 V
+    # and charges cms; one of the pseudo-resistors' length leaks 29 fA (signoff/studies/well_copies.toml)
     for name in ("mscp", "mscn"):
-        devices[name] = Device(P, RFB_W, SWITCH_L, role="reset switch across the cmfb sense pair")
+        devices[name] = Device(P, RFB_W, RFB_L, role="reset switch across the cmfb sense pair")
     for name in ("msqp", "msqn"):
         devices[name] = Device(P, RFB_W, SWITCH_L, role="output gate preset switch")
+    devices["mncy"] = replace(unit_n, role="cmfb reference-side copy for the conditional limit")
+    devices["mpcr"] = replace(unit_p, role="cmfb conditional limit diode")
+    devices["mpcy"] = replace(unit_p, fingers=CONDITIONAL_RATIO, role="cmfb conditional limit of the pmos mirror")
+    devices["mncw"] = replace(unit_n, fingers=CONDITIONAL_RATIO, role="cmfb conditional limit of the nmos mirror")
+    devices["mscy"] = Device(P, RFB_W, RFB_L, role="rst bypass of the pmos mirror's limit")
+    devices["mscw"] = Device(N, RFB_W, RFB_L, role="rst bypass of the nmos mirror's limit")
+    for side in ("p", "n"):
+        devices[f"mnwt{side}"] = replace(WELL_TAIL, role="well follower tail")
+        devices[f"mnw1{side}"] = replace(WELL_PAIR, role="well follower pair, output side")
+        devices[f"mnw2{side}"] = replace(WELL_PAIR, role="well follower pair, well side")
+        devices[f"mnwf{side}"] = replace(WELL_FLOOR, role="well follower floor from vcm")
+        devices[f"mnwo{side}"] = replace(WELL_FLOOR, role="well follower floor from the other side's well")
+        devices[f"mpw1{side}"] = replace(WELL_LOAD, role="well follower mirror diode")
+        devices[f"mpw2{side}"] = replace(WELL_LOAD, role="well follower mirror output")
     for name, signal in (("mpi", "rst"), ("mpiq", "rstq")):
         devices[name] = Device(P, RFB_W, SWITCH_L, role=f"{signal} inverter")
         devices[name.replace("mp", "mn")] = Device(N, RFB_W, SWITCH_L, role=f"{signal} inverter")
@@ -442,15 +489,83 @@ def _cmfb(models, design, vdd, vsg_b, vcm):
             "proportional": each * CMFB_PROPORTIONAL}
 
 
+def _limited(models, design, vdd, gates, vk):
+    """Currents of the two mirror outputs on vk with their conditional limits, and each limit's VDS.
+
+    gates holds cns, cnr, cpd and cpr. A limit device carries less than it could, so it sits at a small
+    VDS that the tables do not reach; its current there follows the weak-inversion law
+    I = Isat (1 - exp(-VDS / UT)), and the mirror output above it sees that VDS as source degeneration."""
+    thermal = models.corner.thermal
+    top, bottom = design.device("mpcy"), design.device("mncw")
+    ceiling = models.current(top, vdd - gates["cpr"], 0.3)
+    floor = models.current(bottom, gates["cns"], 0.3)
+
+    def source(drop):
+        return models.current(design.device("mpcx"), vdd - drop - gates["cpd"], vdd - drop - vk, drop)
+
+    def sink(drop):
+        return models.current(design.device("mncm"), gates["cnr"] - drop, vk - drop, drop)
+
+    up = _solve(lambda d: source(d) - ceiling * (1 - math.exp(-d / thermal)), 1e-7, 0.3, "the pmos limit's VDS")
+    down = _solve(lambda d: sink(d) - floor * (1 - math.exp(-d / thermal)), 1e-7, 0.3, "the nmos limit's VDS")
+    return source(up), sink(down), up, down
+
+
+def _mirror_gates(models, design, vdd, sense, reference):
+    """Gate voltages of the integrator's mirrors for the two taps' currents."""
+    cns = models.vgs(design.device("mncs"), sense, 0.4)
+    cns = models.vgs(design.device("mncs"), sense, cns)
+    cnr = models.vgs(design.device("mncr"), reference, 0.4)
+    cnr = models.vgs(design.device("mncr"), reference, cnr)
+    gates = {"cns": cns, "cnr": cnr}
+    for name, diode, gate in (("cpd", "mpcd", "mncx"), ("cpr", "mpcr", "mncy")):
+        level = vdd - 0.5
+        for _ in range(3):
+            current = models.current(design.device(gate), gates["cns" if gate == "mncx" else "cnr"], level)
+            level = vdd - models.vgs(design.device(diode), current, vdd - level)
+        gates[name] = level
+    return gates
+
+
 def _integrator(models, design, vdd, cmfb, vk):
-    """Current that the pmos mirror puts into vk less what the nmos mirror takes, with the pair balanced."""
-    sink = models.current(design.device("mncx"), cmfb["cns"], 0.5)
-    cpd = vdd - models.vgs(design.device("mpcd"), sink, 0.5)
-    cpd = vdd - models.vgs(design.device("mpcd"), sink, vdd - cpd)
-    sink = models.current(design.device("mncx"), cmfb["cns"], cpd)
-    source = models.current(design.device("mpcx"), vdd - cpd, vdd - vk)
-    taken = models.current(design.device("mncm"), cmfb["cnr"], vk)
-    return source - taken, cpd
+    """Current that the pmos mirror puts into vk less what the nmos mirror takes, with the pair balanced,
+    the mirror gates and the limits' VDS."""
+    tap = cmfb["finger"] * CMFB_MIRROR
+    gates = _mirror_gates(models, design, vdd, tap, tap)
+    source, taken, up, down = _limited(models, design, vdd, gates, vk)
+    return source - taken, gates, up, down
+
+
+def limit_gain(models, design, vdd, cmfb, vk, step=0.02):
+    """The integrator's gain for a small steering of the pair, with the limits over without them."""
+    tap = cmfb["finger"] * CMFB_MIRROR
+
+    def net(share, limited):
+        gates = _mirror_gates(models, design, vdd, tap * (1 + share), tap * (1 - share))
+        if limited:
+            source, taken, _, _ = _limited(models, design, vdd, gates, vk)
+        else:
+            source = models.current(design.device("mpcx"), vdd - gates["cpd"], vdd - vk)
+            taken = models.current(design.device("mncm"), gates["cnr"], vk)
+        return source - taken
+
+    return (net(step, True) - net(-step, True)) / (net(step, False) - net(-step, False))
+
+
+def _well_follower(models, design, vdd, vb, out):
+    """Tail current, tail node and mirror node of one well follower whose output sits at out.
+
+    At balance each floor device carries 1/80 of the output side's pair device's current, so the well
+    side's pair device carries 1/40 more than it and sits that much higher."""
+    pair, load = design.device("mnw1p"), design.device("mpw1p")
+    strong, weak = WELL_PAIR.width / WELL_PAIR.l, WELL_FLOOR.width / WELL_FLOOR.l
+    share = strong / (strong + 2 * weak)
+    sw, dw = 0.3, vdd - 0.4
+    for _ in range(5):
+        tail = models.current(design.device("mnwtp"), vb, sw)
+        dw = vdd - models.vgs(load, tail / 2, vdd - dw)
+        sw = out - models.vgs(pair, tail / 2 * share, dw - sw, sw)
+    return {"tail": tail, "sw": sw, "dw": dw, "share": share}
 
 
 def _node_a(models, design, corner, half, abp, abn, b, top):
@@ -505,7 +620,8 @@ def operate(models, design, corner):
         vk = models.vgs(design.device("mnk1"), correction, b)
         # the integrator settles where its mirrors balance on vk; the current they leave over at a balanced
         # pair moves the sensed common mode by that current over the integrator's transconductance
-        excess, cpd = _integrator(models, design, vdd, cmfb, vk)
+        excess, gates, up, down = _integrator(models, design, vdd, cmfb, vk)
+        cpd = gates["cpd"]
         out = vcm + excess / front
 
         # the output pmos carries what its gate level rq gives it, and the nmos matches it through b
@@ -520,8 +636,12 @@ def operate(models, design, corner):
         raise SizingError(f"corner {corner.name}: the operating point did not settle in {SETTLE_STEPS} steps")
 
     spc, cns, cnr = cmfb["spc"], cmfb["cns"], cmfb["cnr"]
+    cpr = gates["cpr"]
+    follower = _well_follower(models, design, vdd, vb, out)
+    sw, dw = follower["sw"], follower["dw"]
     nodes.update({"spi": spi, "spf": spf, "sni": sni, "snf": snf, "a": a, "b": b, "out": out,
-                  "spc": spc, "cns": cns, "cnr": cnr, "cpd": cpd, "vk": vk, "qp": rq})
+                  "spc": spc, "cns": cns, "cnr": cnr, "cpd": cpd, "vk": vk, "qp": rq,
+                  "xk": vdd - up, "yk": down, "cpr": cpr, "wp": out, "swp": sw, "dwp": dw})
     vx, vt = nodes["vx"], nodes["vt"]
     # source-referred magnitudes: vgs, vds, vsb
     bias = {
@@ -548,14 +668,21 @@ def operate(models, design, corner):
         "mpc1m": (spc - out, spc - cns, vdd - spc), "mpc2": (spc - vcm, spc, vdd - spc),
         "mpc2m": (spc - vcm, spc - cnr, vdd - spc), "mpcb1": (spc - vcm, spc - b, vdd - spc),
         "mpcb2": (spc - vcm, spc - b, vdd - spc), "mncs": (cns, cns, 0), "mncx": (cns, cpd, 0),
-        "mpcd": (vdd - cpd, vdd - cpd, 0), "mpcx": (vdd - cpd, vdd - vk, 0), "mncr": (cnr, cnr, 0),
-        "mncm": (cnr, vk, 0), "mnk1": (vk, b, 0), "mnk2": (vk, b, 0),
+        "mpcd": (vdd - cpd, vdd - cpd, 0), "mpcx": (vdd - up - cpd, vdd - up - vk, up),
+        "mncr": (cnr, cnr, 0), "mncm": (cnr - down, vk - down, down), "mnk1": (vk, b, 0), "mnk2": (vk, b, 0),
+        "mncy": (cnr, cpr, 0), "mpcr": (vdd - cpr, vdd - cpr, 0),
     }
+    # the floor devices carry 1/80 of a pair device each and are left out
+    for side in ("p", "n"):
+        bias.update({f"mnwt{side}": (vb, sw, 0), f"mnw1{side}": (out - sw, dw - sw, sw),
+                     f"mnw2{side}": (out - sw, out - sw, sw), f"mpw1{side}": (vdd - dw, vdd - dw, 0),
+                     f"mpw2{side}": (vdd - dw, vdd - out, 0)})
     devices = {}
     for name, (vgs, vds, vsb) in bias.items():
         terms = models.small(design.device(name), vgs, vds, vsb)
         devices[name] = dict(terms, vgs=vgs, vds=vds, vsb=vsb)
-    return {"nodes": nodes, "devices": devices, "quiescent": quiescent}
+    return {"nodes": nodes, "devices": devices, "quiescent": quiescent,
+            "limit_gain": limit_gain(models, design, vdd, cmfb, vk)}
 
 
 # the five conditions of the stack, each with the devices whose VDS it is
@@ -578,7 +705,7 @@ SHIFTED = (
 
 # devices outside the stack that must also keep their VDS, diodes excepted
 OTHERS = ("mnb2", "mnb2k", "mprs", "mpva", "mnvb", "mnvt", "mpv", "mpa", "mnq", "mp13", "mn13", "mptc", "mpc1m",
-          "mpc2m", "mpcb1", "mncx", "mpcx", "mncm", "mnk1")
+          "mpc2m", "mpcb1", "mncx", "mpcx", "mncm", "mnk1", "mnwtp")
 
 
 def margins(point, corner, offset=CMFB_OFFSET):
@@ -750,7 +877,8 @@ def response(point, caps, unit):
     cq = caps["cqp"] * unit
     c_gate = caps["cvp"] * unit + devices["mp13"]["cgg"]
     c_node = sum(devices[name]["cgg"] for name in ("mn13", "mp11", "mn11")) + cq * c_gate / (cq + c_gate)
-    c_load = LOAD + caps["cmp"] * unit + cfb * (ct - cfb) / ct
+    # the output also carries the gate of its well follower's pair device
+    c_load = LOAD + caps["cmp"] * unit + cfb * (ct - cfb) / ct + devices["mnw1p"]["cgg"]
     second = (devices["mp13"]["gm"] * low_share + devices["mn13"]["gm"]) / g_out
     dominant = g1 / (2 * math.pi * cc * (1 + second))
     pole = gm_out * cc / (2 * math.pi * (c_node * c_load + cc * (c_node + c_load)))
@@ -801,7 +929,7 @@ def cm_response(point, caps, unit, figures, conductance=0.0):
     """
     devices = point["devices"]
     proportional = devices["mpcb1"]["gm"] / 2
-    front = devices["mpc2m"]["gm"] / CMFB_DIVISION
+    front = devices["mpc2m"]["gm"] / CMFB_DIVISION * point["limit_gain"]
     sink = devices["mnk1"]
     c_k = caps["ck"] * unit + 2 * sink["cgg"]
     g_k = devices["mpcx"]["gds"] + devices["mncm"]["gds"]
@@ -842,6 +970,73 @@ def cm_response(point, caps, unit, figures, conductance=0.0):
             "cm_dc_ratio": dc / positive if positive > 0 else math.inf}
 
 
+def _sink_sigma(point, design):
+    """Standard deviation of one correction sink's working current over mismatch, A: each node B takes
+    half of both pmos tails and gives half of both nmos tails, each tail against its bias diode."""
+    devices = point["devices"]
+    terms = []
+    for tail, diode in (("mpt1", "mpb"), ("mpt2", "mpb"), ("mnt1", "mnb"), ("mnt2", "mnb")):
+        device, reference = design.device(tail), design.device(diode)
+        threshold = kit_mismatch(device.model) * math.sqrt(1 / device.area + 1 / reference.area)
+        terms.append(devices[tail]["gm"] * threshold / 2)
+    sink = design.device("mnk1")
+    terms.append(devices["mnk1"]["gm"] * pair_mismatch(sink))
+    return math.sqrt(sum(term * term for term in terms))
+
+
+def large_signal(models, design, point, caps, unit):
+    """The common-mode loop held RAIL_ERROR_V from vocm with rst low, as after an overload.
+
+    Fully steered, the pair's far side carries only a leak. The mirror on the near side is limited to
+    CONDITIONAL_RATIO times the far side's copy, and the far side's mirror passes its leak, so vk moves
+    at (CONDITIONAL_RATIO - 1) leak / CMFB_DIVISION instead of the near side's whole tap. Over HOLD_S
+    that moves the correction sink, at three sigma above its working current, against the proportional
+    fingers' swing at three sigma below theirs. The starved mirrors carry at least their off-current at
+    VGS = 0, from the tables; junction leakage is not counted. Returns the margin (A), the longest hold before the
+    sinks' change reaches the proportional swing (s), and the same hold without the limit."""
+    devices, nodes = point["devices"], point["nodes"]
+    vdd = models.corner.vdd
+    spc = nodes["spc"]
+    finger = replace(design.device("mpc2"), fingers=1)
+    tail = devices["mptc"]["id"]
+    near_vsg = models.vgs(replace(finger, fingers=CMFB_SIDE), tail, spc - nodes["cns"], vdd - spc)
+    threshold = pair_mismatch(replace(finger, fingers=CMFB_MIRROR))
+    far = models.current(replace(finger, fingers=CMFB_MIRROR),
+                         near_vsg - RAIL_ERROR_V + MISMATCH_SIGMAS * threshold, spc - nodes["cnr"], vdd - spc)
+    near = tail / CMFB_SIDE * CMFB_MIRROR
+    # the far side's mirror outputs and its copy for the limit sit at VGS near 0, where each carries at
+    # least its own off-current, which at tt outweighs the far tap's share tenfold
+    off = models.current(design.device("mncm"), 0.0, 0.9)
+    starved = max(far / CMFB_DIVISION, off)
+    limited = (CONDITIONAL_RATIO - 1) * starved if CONDITIONAL_RATIO * starved < near / CMFB_DIVISION else \
+        near / CMFB_DIVISION - starved
+    unlimited = near / CMFB_DIVISION - starved
+    sink = devices["mnk1"]
+    c_k = caps["ck"] * unit + 2 * sink["cgg"]
+    slope = sink["gm"] / sink["id"]
+    working = sink["id"] + MISMATCH_SIGMAS * _sink_sigma(point, design)
+    proportional = devices["mpcb1"]
+    spread = kit_mismatch(finger.model) * math.sqrt(1 / design.device("mpcb1").area + 1 / design.device("mpc2").area)
+    swing = proportional["id"] * (1 - MISMATCH_SIGMAS * proportional["gm"] / proportional["id"] * spread)
+    moved = limited * HOLD_S / c_k
+    change = working * (math.exp(slope * moved) - 1)
+    allowed = math.log(1 + swing / working) / slope
+    return {"large_signal_margin_a": swing - change, "large_signal_hold_s": allowed * c_k / limited,
+            "large_signal_hold_unlimited_s": allowed * c_k / unlimited, "large_signal_leak_a": limited,
+            "large_signal_vk_drift_v": moved, "large_signal_swing_a": swing, "large_signal_sink_a": working}
+
+
+def check_large_signal(table):
+    """Refuse a sizing whose common-mode loop would hold a rail; table maps corner name to large_signal()."""
+    worst = min(table, key=lambda name: table[name]["large_signal_margin_a"])
+    margin = table[worst]["large_signal_margin_a"]
+    if margin <= 0:
+        raise SizingError(f"corner {worst}: held {RAIL_ERROR_V:g} V from vocm for {HOLD_S:g} s, the integrator's "
+                          f"leak moves the correction sinks {-margin * 1e9:.2f} nA past the proportional path's "
+                          "swing, so the common-mode loop would hold a rail")
+    return worst, margin
+
+
 def output_psrr_db(point, caps, unit, figures, gm_step, frequency=PSRR_FREQUENCY):
     """A bound on the PSRR that a threshold difference between the output pmos leaves, at one frequency.
 
@@ -877,7 +1072,8 @@ def tail_cmrr_db(point):
 
 
 # branches that draw from vdd besides the output stage and the reference itself
-SUPPLIED = ("mnb2", "mpt1", "mpt2", "mprs", "mptc", "mpcd", "mpcx", "mpva", "mpv", "mpa", "mnvb", "mnq")
+SUPPLIED = ("mnb2", "mpt1", "mpt2", "mprs", "mptc", "mpcd", "mpcx", "mpva", "mpv", "mpa", "mnvb", "mnq", "mpcr",
+            "mpw1p", "mpw2p", "mpw1n", "mpw2n")
 
 
 def supply_current(point):
@@ -1154,6 +1350,9 @@ def size(limits=LIMITS, folder=lookup.TABLES, log=None):
     caps = _correction_capacitor(points, corners, caps, unit, conductance)
     table = {corner.name: margins(points[corner.name], corner) for corner in corners}
     check_headroom(table)
+    rail = {corner.name: large_signal(models[corner.name], design, points[corner.name], caps, unit)
+            for corner in corners}
+    check_large_signal(rail)
     cfb = caps["cfbp"]
 
     # predictions at every corner
@@ -1180,7 +1379,7 @@ def size(limits=LIMITS, folder=lookup.TABLES, log=None):
             "psrr_output_db": psrr[corner.name][0], "gate_to_supply": psrr[corner.name][1],
             "tail_cmrr_db": tail_cmrr_db(point), "margins": table[corner.name], "common": common,
             "noise_cmfb_uvrms": _integrate(terms["cmfb"]) * 1e6,
-            "correction_a": point["devices"]["mnk1"]["id"]}
+            "correction_a": point["devices"]["mnk1"]["id"], "rail": rail[corner.name]}
     _check_rows(rows, results, corners)
     return {"corners": corners, "design": design, "capacitors": caps, "unit_f": unit, "points": points,
             "results": results, "chosen": chosen, "conductance": conductance, "limits": Path(limits),
@@ -1261,15 +1460,20 @@ def design_text(result, command):
     parts.append(_section("design", {
         "kit": "sky130A", "limits": _relative(result["limits"]),
         "typical": "tt_37c_1v80",
-        "rfb": f"{P} pair of {RFB_W:g}/{RFB_L:g} um per device, gates on the middle node, wells on the output end",
+        "rfb": f"{P} pair of {RFB_W:g}/{RFB_L:g} um per device, gates on the middle node, wells on the output's "
+               "well follower",
         "rfb_reset_switch": f"{P} of {RFB_W:g}/{SWITCH_L:g} um in the same well, counted as a second pair",
         "output_gate": f"{P} pair of {RFB_W:g}/{RFB_L:g} um and a preset switch of {RFB_W:g}/{SWITCH_L:g} um "
                        "from each output pmos gate to rq, in one well on rq",
-        "cmfb_sense": f"{P} pairs of {RFB_W:g}/{RFB_L:g} um and a reset switch of {RFB_W:g}/{SWITCH_L:g} um "
-                      "across each, wells on the outputs",
+        "cmfb_sense": f"{P} pairs of {RFB_W:g}/{RFB_L:g} um and a reset switch of {RFB_W:g}/{RFB_L:g} um "
+                      "across each, wells on the outputs' well followers",
         "cmfb": f"lvt pair of {CMFB_SIDE} fingers a side on {CMFB_TAIL_UNITS} units of tail; {CMFB_PROPORTIONAL} "
                 f"reference fingers into each node B, {CMFB_MIRROR} of each side into the mirrors that "
-                "integrate on vk; correction sinks from each node B on vk",
+                f"integrate on vk, each limited to {CONDITIONAL_RATIO} times the other side's copy; correction "
+                "sinks from each node B on vk",
+        "well_follower": "nfet pair of 4 fingers of 5/4 um on a 5/8 um tail from the reference, lvt mirror, "
+                         "floor devices on vcm and on the other side's well at 1/80 of the pair's W/L",
+        "large_signal_hold_s": HOLD_S, "large_signal_error_v": RAIL_ERROR_V,
         "mim_unit_f": _float(unit), "mim_unit_um": MIM_UNIT,
         "reference_a": IREF, "tail_a": ITAIL, "nmos_tail_a": N_TAIL_UNITS * IREF, "quiescent_target_a": IQ,
         "pmos_unit_l_um": choice.unit_l, "headroom_floor_v": HEADROOM, "cmfb_offset_v": CMFB_OFFSET,
@@ -1333,7 +1537,10 @@ def design_text(result, command):
         "cm_proportional_s": _float(typical["common"]["cm_proportional_s"]),
         "cm_integrator_s": _float(typical["common"]["cm_integrator_s"]),
         "cm_divider": _float(typical["common"]["cm_divider"]),
-        "cm_dc_ratio": _float(typical["common"]["cm_dc_ratio"])}))
+        "cm_dc_ratio": _float(typical["common"]["cm_dc_ratio"]),
+        **{key: _float(value) for key, value in typical["rail"].items()},
+        "large_signal_worst_margin_a": _float(min(entry["rail"]["large_signal_margin_a"]
+                                                  for entry in result["results"].values()))}))
     parts.append(_section("node", {name: _float(value) for name, value in point["nodes"].items()}))
     for corner in corners:
         entry = result["results"][corner.name]
@@ -1352,6 +1559,7 @@ def design_text(result, command):
                   "cm_dc_ratio": entry["common"]["cm_dc_ratio"]}
         values.update({"vds_" + key.replace(", ", "_").replace(" ", "_").replace("-", "_") + "_v": value
                        for key, value in entry["margins"].items()})
+        values.update(entry["rail"])
         parts.append(_section(f"corner.{corner.name}", {key: _float(value) for key, value in values.items()}))
     return "\n\n".join(parts) + "\n"
 

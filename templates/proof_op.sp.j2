@@ -1,9 +1,10 @@
 * ina at {{ process }}, {{ temp }} C, {{ vdd }} V: operating point for the prediction check
 {% include "proof_bench.sp.j2" %}
 
-* the feedback nodes are held at the output common mode, found by iteration, because a plain operating
-* point lands on the rail state with both outputs and both feedback nodes low; at the fixed point the
-* holding sources carry only the junction currents
+* the feedback nodes are held at their wells' level, found by iteration, because a plain operating
+* point lands on the rail state with both outputs and both feedback nodes low; Rfb's junctions tie
+* each feedback node to its well, which the well follower keeps a few millivolts above the output, so
+* at the fixed point the holding sources carry only the junction currents
 vfp xdut.fbp 0 dc {{ vdd / 2 }}
 vfn xdut.fbn 0 dc {{ vdd / 2 }}
 
@@ -16,7 +17,7 @@ repeat {{ iterations }}
   alter vfp dc = level
   alter vfn dc = level
   op
-  let common = (v(outp) + v(outn)) / 2
+  let common = (v(xdut.wp) + v(xdut.wn)) / 2
   let change = abs(common - level)
   let level = common
 end

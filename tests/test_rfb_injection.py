@@ -55,3 +55,41 @@ def test_the_injected_term_is_the_sizers(noise):
     design = tomllib.loads((ROOT / "design" / "ina.toml").read_text())
     # one node injected instead of two, or the wrong temperature, would be off by 30 % or more
     assert term == pytest.approx(design["prediction"]["noise_rfb_uvrms"], rel=0.15)
+
+
+@pytest.fixture(scope="module")
+def well_copies(tmp_path_factory):
+    """The feedback pair's conductance with its well on ideal copies of its nodes, at 0 C, 37 C and 60 C."""
+    out = tmp_path_factory.mktemp("well_copies")
+    run = subprocess.run(["signoff", "sim", "signoff/studies/well_copies.toml", "well_copies", "--corner",
+                          "tt_37c_1v80", "--schematic", "--samples", "0", "-j", "1", "--out", str(out)],
+                         cwd=ROOT, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    assert run.returncode == 0, run.stdout + run.stderr
+    log = (out / "spec" / "well_copies" / "tt_37c_1v80" / "run.log").read_text()
+    found, temp = {}, None
+    for line in log.splitlines():
+        header = re.match(r"^case: (\d+) C$", line)
+        if header:
+            temp = int(header.group(1))
+            found[temp] = {}
+        figure = re.match(r"^(\w+)_s = (\S+)$", line)
+        if figure and temp is not None:
+            found[temp][figure.group(1)] = float(figure.group(2))
+    assert sorted(found) == [0, 37, 60], log
+    return found
+
+
+def test_a_well_on_a_copy_of_the_output_keeps_the_table_conductance(well_copies):
+    # the well followers copy the output, so the junctions' conductance reaches the feedback node from
+    # the output's level as when the well sat on the output; the table and the ac bench stand as they are
+    for temp, conductance in deck_conductance().items():
+        figures = well_copies[temp]
+        assert figures["output_copy"] == pytest.approx(figures["output_well"], rel=1e-3)
+        assert 2 * figures["output_copy"] == pytest.approx(conductance, rel=1e-2)
+
+
+def test_a_well_on_a_copy_of_the_held_node_leaves_only_the_channels(well_copies):
+    # a copy of the held node takes the junctions out of the node's dc path, hundreds of times less
+    for figures in well_copies.values():
+        assert figures["held_copy"] < figures["output_well"] / 100
+        assert figures["middle_copy"] == pytest.approx(figures["middle_well"], rel=0.1)

@@ -149,7 +149,7 @@ def test_closed_loop_gain_by_hand():
     # with a large loop gain the gain is 1 + (2 Cd + Cp) / Cfb
     devices = {name: {"gm": 5e-6, "gds": 1e-11, "cgg": 1e-12} for name in
                ("mp1", "mp4", "mn1", "mn4", "mp3", "mn3", "mp11", "mn11", "mp13", "mn13")}
-    devices.update({name: {"gm": 0.0, "gds": 0.0, "cgg": 0.0} for name in ("mnk1", "mpcb1")})
+    devices.update({name: {"gm": 0.0, "gds": 0.0, "cgg": 0.0} for name in ("mnk1", "mpcb1", "mnw1p")})
     caps = {"cfbp": 2, "cdp": 50, "cdn": 49, "ccp": 10, "cmp": 2, "cqp": 4, "cvp": 0}
     unit = 200e-15
     figures = sizer.response({"devices": devices}, caps, unit)
@@ -204,7 +204,7 @@ def test_phase_margin_by_hand():
     # far above the dominant pole: 90 degrees less the second pole and the Miller zero at unity gain
     devices = {name: {"gm": 5e-6, "gds": 1e-11, "cgg": 1e-13} for name in
                ("mp1", "mp4", "mn1", "mn4", "mp3", "mn3", "mp11", "mn11", "mp13", "mn13")}
-    devices.update({name: {"gm": 0.0, "gds": 0.0, "cgg": 0.0} for name in ("mnk1", "mpcb1")})
+    devices.update({name: {"gm": 0.0, "gds": 0.0, "cgg": 0.0} for name in ("mnk1", "mpcb1", "mnw1p")})
     caps = {"cfbp": 2, "cdp": 50, "cdn": 49, "ccp": 3, "cmp": 2, "cqp": 4, "cvp": 0}
     figures = sizer.response({"devices": devices}, caps, 200e-15)
     unity = figures["beta"] * 10e-6 / (2 * math.pi * 3 * 200e-15)
@@ -311,7 +311,7 @@ def cm_point(front_gm=0.0, sink_cgg=1e-15, positive=0.0):
                     "mpt2": {"gds": positive}, "mnt2": {"gds": positive}, "mnu2": {"gds": 0.0}})
     devices["mpcx"]["gds"] = devices["mncm"]["gds"] = 1e-13
     figures = {"second": 500.0, "g1": 1e-9, "dominant_hz": 0.5, "pole_hz": 1e12, "zero_hz": 1e12, "cp": 1e-12}
-    return {"devices": devices}, figures
+    return {"devices": devices, "limit_gain": 1.0}, figures
 
 
 CM_CAPS = {"ck": 0, "cmp": 2, "cfbp": 2}
@@ -422,3 +422,66 @@ def test_nmos_tails_that_leave_the_sinks_nothing_are_refused(sized):
         devices[name] = replace(devices[name], fingers=sizer.TAIL_UNITS + 1)
     with pytest.raises(sizer.SizingError, match="correction sinks have nothing to carry"):
         sizer.operate(models, sizer.Design(devices), corner)
+
+
+def test_cm_loop_zero_follows_the_limits_gain():
+    # the conditional limits scale the integrator's front end, so half the gain puts the zero at half
+    target = 2.5e3
+    front = target * 2 * math.pi * 2e-12 * 50e-9 / 1e-6
+    point, figures = cm_point(front_gm=front, sink_cgg=1e-12)
+    point["limit_gain"] = 0.5
+    assert sizer.cm_response(point, CM_CAPS, CM_UNIT, figures)["cm_zero_hz"] == pytest.approx(target / 2, rel=1e-3)
+
+
+def rail_entry(margin):
+    return {"large_signal_margin_a": margin}
+
+
+def test_large_signal_margin_just_past_zero_is_refused():
+    with pytest.raises(sizer.SizingError, match="tt_37c_1v80: .* 0.01 nA past the proportional path's swing"):
+        sizer.check_large_signal({CORNER.name: rail_entry(-0.01e-9)})
+    assert sizer.check_large_signal({CORNER.name: rail_entry(0.01e-9)}) == (CORNER.name, 0.01e-9)
+
+
+@pytest.mark.parametrize("order", [(CORNER, COLD), (COLD, CORNER)])
+def test_the_least_large_signal_margin_is_named_in_either_order(order):
+    margins = {CORNER.name: 2e-9, COLD.name: 1e-9}
+    table = {corner.name: rail_entry(margins[corner.name]) for corner in order}
+    assert sizer.check_large_signal(table) == (COLD.name, 1e-9)
+    margins = {CORNER.name: -1e-9, COLD.name: -2e-9}
+    table = {corner.name: rail_entry(margins[corner.name]) for corner in order}
+    with pytest.raises(sizer.SizingError, match="ss_0c_1v62: .* 2.00 nA past"):
+        sizer.check_large_signal(table)
+
+
+def test_missing_large_signal_margin_fails():
+    with pytest.raises(KeyError):
+        sizer.check_large_signal({CORNER.name: {"large_signal_hold_s": 1.0}})
+
+
+def test_hold_and_margin_agree(sized, monkeypatch):
+    # the hold is the time at which the margin reaches zero, so a hold 1 % longer than the one printed
+    # must leave a negative margin at that corner and 1 % shorter a positive one
+    point = sized["points"][CORNER.name]
+    models = sizer.Models(CORNER, sizer.lookup.TABLES)
+    entry = sizer.large_signal(models, sized["design"], point, sized["capacitors"], sized["unit_f"])
+    for factor, sign in ((1.01, -1), (0.99, 1)):
+        monkeypatch.setattr(sizer, "HOLD_S", entry["large_signal_hold_s"] * factor)
+        again = sizer.large_signal(models, sized["design"], point, sized["capacitors"], sized["unit_f"])
+        assert again["large_signal_margin_a"] * sign > 0
+
+
+def test_limits_cut_the_hold_without_them_by_far(sized):
+    # without the limits the whole tap charges vk, so the hold is the starved leak's ratio shorter
+    for corner in sized["corners"]:
+        rail = sized["results"][corner.name]["rail"]
+        assert rail["large_signal_hold_unlimited_s"] < rail["large_signal_hold_s"] / 10, corner.name
+        assert rail["large_signal_margin_a"] > 0, corner.name
+
+
+def test_every_corner_writes_its_large_signal_figures(sized):
+    text = sizer.design_text(sized, "test")
+    for corner in sized["corners"]:
+        section = text.split(f"[corner.{corner.name}]")[1].split("\n\n")[0]
+        for key in ("large_signal_margin_a", "large_signal_hold_s", "large_signal_leak_a"):
+            assert f"{key} = " in section, (corner.name, key)

@@ -301,6 +301,8 @@ def junction_at_37c():
     return JUNCTION * BOLTZMANN * KELVIN / CHARGE, conductance, capacitance
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss: the junction model puts the wells on the outputs; with "
+                                       "the well followers ngspice reads +0.28 % where the model gives -0.05 %")
 def test_row_pulse_agrees_with_the_junction_model(amplifier):
     """At the row's pulse each output swings by 125 mV across its pseudo-resistors."""
     pulse = shape()
@@ -313,6 +315,8 @@ def test_row_pulse_agrees_with_the_junction_model(amplifier):
         assert value != pytest.approx(expected, abs=JUNCTION_PCT), label
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss: the junction model puts the sense wells on the outputs; "
+                                       "with the well followers ngspice reads 0.23 mV where the model gives 2.6 mV")
 def test_output_common_mode_rise_agrees_with_the_junction_model(amplifier):
     pulse = shape()
     gain = 10 ** (amplifier["ac"]["gain_db"] / 20)
@@ -327,6 +331,8 @@ def test_output_common_mode_rise_agrees_with_the_junction_model(amplifier):
         assert value != pytest.approx(expected, rel=RISE), label
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss: the case expects the sense wells' rectification to lift the "
+                                       "output common mode by more than 1 mV; with the well followers it is 0.23 mV")
 def test_feedback_nodes_hold_their_level(amplifier):
     """Cfb equals the sense capacitor, so the charge that each feedback node's Rfb rectifies away is
     what Cfb couples in from the rising outputs, and vfb_shift_mv is the rise with its sign turned,

@@ -124,6 +124,15 @@ rrfp rfp vss 1meg noisy=0
 rrfn rfn vss 1meg noisy=0
 rcmrp cmrp vss 1meg noisy=0
 rcmrn cmrn vss 1meg noisy=0
+rwp wp vss 1meg noisy=0
+rwn wn vss 1meg noisy=0
+rdwp dwp vss 1meg noisy=0
+rdwn dwn vss 1meg noisy=0
+rswp swp vss 1meg noisy=0
+rswn swn vss 1meg noisy=0
+rxk xk vss 1meg noisy=0
+ryk yk vss 1meg noisy=0
+rcpr cpr vss 1meg noisy=0
 
 * the common-mode loop's integrator node at a set level, and one correction sink as a diode on a set
 * current, named as the first unit of the amplifier's stack, so the bench reads the sink's current

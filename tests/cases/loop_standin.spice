@@ -82,6 +82,15 @@ rrfp rfp vss 1meg
 rrfn rfn vss 1meg
 rcmrp cmrp vss 1meg
 rcmrn cmrn vss 1meg
+rwp wp vss 1meg
+rwn wn vss 1meg
+rdwp dwp vss 1meg
+rdwn dwn vss 1meg
+rswp swp vss 1meg
+rswn swn vss 1meg
+rxk xk vss 1meg
+ryk yk vss 1meg
+rcpr cpr vss 1meg
 rbias ibias vss 1meg
 .ends ina
 

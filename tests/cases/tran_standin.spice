@@ -60,6 +60,15 @@ rrfp rfp vss 1meg noisy=0
 rrfn rfn vss 1meg noisy=0
 rcmrp cmrp vss 1meg noisy=0
 rcmrn cmrn vss 1meg noisy=0
+rwp wp vss 1meg noisy=0
+rwn wn vss 1meg noisy=0
+rdwp dwp vss 1meg noisy=0
+rdwn dwn vss 1meg noisy=0
+rswp swp vss 1meg noisy=0
+rswn swn vss 1meg noisy=0
+rxk xk vss 1meg noisy=0
+ryk yk vss 1meg noisy=0
+rcpr cpr vss 1meg noisy=0
 
 * supply and bias reference
 rdd vdd vss 1meg noisy=0
