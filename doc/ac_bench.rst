@@ -175,29 +175,37 @@ the runs, on case files.
 Results on the schematic
 ------------------------
 
-These figures come from ``signoff run signoff/ina.toml`` at commit 3beb795. Each row's range is
+These figures come from ``signoff run signoff/ina.toml`` at commit c121cfe, which added the well
+followers and the conditional integration of the chapter The overload bench. Each row's range is
 over the 21 corners, and the mismatch rows give the worst of their samples. None of the 201 runs
-was void. The rows of the pulse and start-up benches are in their own chapters.
+was void. The rows of the pulse, start-up and overload benches are in their own chapters.
 
 ================ ============================== =================================================
 row              at tt, 37 C, 1.8 V             worst
 ================ ============================== =================================================
 gain_db          40.03 dB                       40.06 dB (fs, 0 C, 1.62 V)
 noise_uvrms      2.72 uVrms                     2.96 uVrms (fs, 60 C, 1.62 V)
-idd_ua           1.13 uA                        1.14 uA (ff, 60 C, 1.98 V)
+idd_ua           1.16 uA                        1.17 uA (fs, 60 C, 1.98 V)
 bw_hz            19.1 kHz                       17.4 kHz (sf, 60 C, 1.62 V)
-cmrr_db          80.1 dB (sample 28 of 30)      as at tt
-psrr_db          mismatch-free                  111.7 dB (ss, 0 C, 1.98 V)
-psrr_mismatch_db 86.3 dB (sample 7 of 30)       as at tt
-cmrr_corners_db                                 79.7 dB (sf, 60 C, 1.98 V, sample 28)
-psrr_corners_db                                 84.5 dB (sf, 60 C, 1.98 V, sample 7)
-cmrr_cold_db                                    76.5 dB (sf, 0 C, 1.62 V, sample 28)
-psrr_cold_db                                    80.3 dB (sf, 0 C, 1.62 V, sample 20)
-cm_loop_pm_deg   63.3 deg at 12.9 kHz           59.0 deg at 11.4 kHz (ss, 60 C, 1.62 V)
-nef              5.8                            6.10 (fs, 0 C, 1.98 V), stretch, missed
-offset_uv        3 sigma 1.44 mV at tt          stretch, missed
-phase_margin_deg 68.9 deg                       68.5 deg (fs, 0 C, 1.98 V), stretch
+cmrr_db          75.1 dB (sample 28 of 30)      as at tt
+psrr_db          mismatch-free                  112.2 dB (tt, 0 C, 1.98 V)
+psrr_mismatch_db 85.9 dB (sample 2 of 30)       as at tt
+cmrr_corners_db                                 74.9 dB (sf, 60 C, 1.98 V, sample 28)
+psrr_corners_db                                 84.7 dB (sf, 60 C, 1.98 V, sample 7)
+cmrr_cold_db                                    71.8 dB (sf, 0 C, 1.62 V, sample 28)
+psrr_cold_db                                    79.5 dB (sf, 0 C, 1.62 V, sample 20)
+cm_loop_pm_deg   57.3 deg at 12.3 kHz           53.4 deg (ss, 60 C, 1.62 V)
+nef              5.9                            6.19 (fs, 0 C, 1.98 V), stretch, missed
+offset_uv        3 sigma -2.02 mV to 2.51 mV    stretch, missed
+phase_margin_deg 68.5 deg                       68.1 deg (fs, 0 C, 1.98 V), stretch
 ================ ============================== =================================================
+
+Against commit 3beb795 the CMRR rows fell by 4.8 dB to 5.0 dB, because the conditional limits halve
+the integrator's gain and with it the common-mode loop gain at 60 Hz, and the common-mode loop's
+margin fell by about 6 degrees with the well followers, of which the sizer's model holds only the
+pair's gate load on each output (finding R of the design review). The supply current rose by 30 nA, the followers' tails, and the offset's three
+sigma grew from 1.44 mV to about 2.3 mV, because each follower's offset reaches the output at dc.
+The paragraphs below give the figures of commit 3beb795 where they name it.
 
 The output common mode lies 2.0 mV to 5.1 mV above vcm at the corners (``signoff sim
 signoff/ina.toml headroom --schematic --samples 0`` at the same commit). Over 30 samples at tt it

@@ -8,8 +8,9 @@ cover that does not exist yet names the part of the work that adds it, and the f
 row on ``signoff/pending`` until then. A second review of the plan added three cases, listed after
 the first twelve, then come the later findings of the plan's review that the ac bench covers, the
 findings of the ac bench itself, the review of the second architecture (findings 20 to 23), the
-findings of the second design point and those of the common-mode loop's redesign and of the
-start-up, pulse and loop-probe benches.
+findings of the second design point, those of the common-mode loop's redesign and of the
+start-up, pulse and loop-probe benches, and the review of the overload and layout plan (findings
+24 to 28) with the findings of the overload repair.
 
 Findings of the first review
 ----------------------------
@@ -466,10 +467,9 @@ turns into output common-mode errors of a few hundred millivolts, so the loop ha
        a copy of the start-up bench that released ``rst`` 0.2 ms after the supply monitor, on a
        10 us ramp from vdd at tt, 37 C, 1.8 V, swung between the rails for the whole 225 ms run,
        and the tone read 27.1 dB (commit 3beb795).
-     - open; ``rst`` is the way out, and the monitor's delays keep it high until the loop has
-       settled. A disturbance in operation that drives the outputs to a rail (a pacing pulse, a
-       defibrillation transient) needs a reset from the chip. No row holds it.
-     - the copy of the start-up bench in its chapter (not part of CI).
+     - fixed at commit c121cfe by the overload repair (review of the overload and layout plan)
+     - the copy of the start-up bench in its chapter (not rerun), and overload_out_v at every
+       corner.
    * - N
      - The sense pseudo-resistors rectify the output swing and lift the output common mode: 2.57 mV
        over the last period after two 5 mV pulses at tt, 5.05 mV at ff, 60 C, 1.98 V, 6.0 mV in
@@ -490,6 +490,210 @@ turns into output common-mode errors of a few hundred millivolts, so the loop ha
        and 68.9 degrees in ngspice at tt, 37 C, 1.8 V (commit 3beb795).
      - open; the proof's bandwidth and margin rows hold it within their 20 %
      - ``make proof`` and the loop probe's hand calculation (chapter The loop probe).
+
+Review of the overload and layout plan
+--------------------------------------
+
+A probe deck at commit e17079e applied overloads of 1 ms from the working state at tt, 37 C, 1.8 V
+and found that most of them left the outputs swinging between the rails or far from their working
+level. The Overload section of the architecture gives the requirement, and its review found
+findings 24 to 28. The repair is described in the chapter The overload bench. The first table
+holds the probe's cases, each rerun on the repaired design with ``benches/overload_cases.sp``
+(``make overload-cases``, at tt, 37 C, 1.8 V and fs, 60 C, 1.98 V, commit c121cfe). A case
+recovers when both outputs stay within 30 mV of their working level from 100 ms after the overload
+and the tone from 200 ms reads 39 dB to 41 dB.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 36 40
+
+   * - overload for 1 ms
+     - at commit e17079e
+     - repaired, tt and fs, 60 C, 1.98 V
+   * - 5 mV of difference
+     - recovered, tone 40.0 dB
+     - recovers: difference 0.00 mV and -0.02 mV and common mode -0.0 mV and -0.4 mV from vcm at 100
+       ms, outputs 0.669 V to 0.796 V from 100 ms with the tone, tone 40.03 dB and 40.00 dB
+   * - 10 mV of difference
+     - 0.24 V of output difference 280 ms later, common mode 0.12 V to 0.39 V high, tone 40.0 dB
+     - recovers: difference 0.00 mV and -0.02 mV and common mode -0.0 mV and -0.4 mV from vcm at 100
+       ms, outputs 0.669 V to 0.796 V from 100 ms with the tone, tone 40.03 dB and 40.00 dB
+   * - 20 mV of difference
+     - 0.88 V of difference 280 ms later, tone 39.9 dB
+     - recovers: difference -0.04 mV and -0.54 mV and common mode -0.0 mV and -0.4 mV from vcm at
+       100 ms, outputs 0.669 V to 0.796 V from 100 ms with the tone, tone 40.03 dB and 39.99 dB
+   * - 30 mV of difference
+     - 1.35 V of difference 280 ms later, tone 32.9 dB
+     - recovers: difference 1.12 mV and -0.83 mV and common mode -0.0 mV and -0.4 mV from vcm at 100
+       ms, outputs 0.669 V to 0.796 V from 100 ms with the tone, tone 40.03 dB and 39.99 dB
+   * - 50 mV of difference
+     - outputs swing between the rails for the rest of the 400 ms run
+     - recovers: difference 0.02 mV and -1.86 mV and common mode -0.0 mV and -0.4 mV from vcm at 100
+       ms, outputs 0.669 V to 0.797 V from 100 ms with the tone, tone 40.03 dB and 39.99 dB
+   * - 100 mV of difference (the bench's)
+     - not run
+     - recovers: difference 0.96 mV and -1.15 mV and common mode -0.0 mV and -0.4 mV from vcm at 100
+       ms, outputs 0.669 V to 0.796 V from 100 ms with the tone, tone 40.03 dB and 39.99 dB
+   * - input common mode 0.1 V above vcm
+     - recovered
+     - recovers: difference 0.00 mV and 0.00 mV and common mode -0.0 mV and -0.3 mV from vcm at 100
+       ms, outputs 0.669 V to 0.796 V from 100 ms with the tone, tone 40.03 dB and 40.00 dB
+   * - input common mode 0.3 V above vcm
+     - recovered
+     - recovers: difference 0.00 mV and -0.00 mV and common mode -0.0 mV and -0.4 mV from vcm at 100
+       ms, outputs 0.669 V to 0.796 V from 100 ms with the tone, tone 40.03 dB and 40.00 dB
+   * - input common mode 0.3 V below vcm (the bench's)
+     - outputs swing between the rails for the rest of the run
+     - recovers: difference 0.00 mV and -0.00 mV and common mode -0.0 mV and -0.5 mV from vcm at 100
+       ms, outputs 0.669 V to 0.796 V from 100 ms with the tone, tone 40.03 dB and 40.00 dB
+   * - both outputs pulled to vss through 1 mS
+     - outputs swing between the rails for the rest of the run
+     - recovers: difference 0.00 mV and -0.00 mV and common mode +4.5 mV and +8.7 mV from vcm at 100
+       ms, outputs 0.674 V to 0.801 V from 100 ms with the tone, tone 40.03 dB and 39.99 dB
+   * - both outputs pulled to vdd through 1 mS
+     - outputs swing between the rails for the rest of the run
+     - recovers: difference 0.00 mV and -0.00 mV and common mode +1.3 mV and +2.2 mV from vcm at 100
+       ms, outputs 0.670 V to 0.798 V from 100 ms with the tone, tone 40.03 dB and 40.00 dB
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 36
+
+   * - no.
+     - failing case
+     - status and fix
+     - covered by
+   * - 24
+     - During the -0.3 V overload both outputs sit at vss, and the wells of Rfb, the rst switches
+       and the sense network, which sat on the outputs, forward-biased the junctions on fbp, fbn,
+       cms and vcm. The probe saw vcm fall from 0.719 V to 0.567 V and the feedback nodes'
+       common mode from 0.723 V to 0.479 V, and with a tamed integrator nothing would lift the
+       outputs off vss.
+     - fixed in the netlist: each output drives a well follower, and the wells of that side's Rfb
+       pair, its rst switch, its sense pair and its sense reset switch sit on the follower's
+       output. The follower copies the output down to a floor about 0.16 V below vcm and below
+       the other side's well, so no junction on those nodes forward-biases by more than about
+       0.16 V. The quasi-floating gates keep their wells on rq. The architecture asks for a
+       buffered copy of each held node; the reason for the departure is below the tables.
+     - overload_out_v at every corner (0.637 V to 0.806 V, ``signoff run`` at commit c121cfe), the overload bench's vcm_excursion_mv and
+       vfb_offset_mv (chapter The overload bench), ``test_a_well_on_a_copy_of_the_output_keeps_the_table_conductance``.
+   * - 25
+     - Per node B the proportional path can add or withdraw about 6 nA, while the sinks' working
+       current spreads by about 6 nA at one sigma of bias mismatch, so no band on vk suits every
+       sample, and an unlimited integrator winds up in well under a millisecond at a rail.
+     - fixed in the netlist: conditional integration. Each integrator mirror's output sits on a
+       copy of the other side's mirror current four times wider, so the integrator stops once the
+       pair is steered fully; ``rst`` bypasses the limits, so that power-up and the blanking reset
+       still bring vk to its working level. No band on vk. The sizer's large-signal check holds the
+       loop 0.3 V off balance for 3 ms with rst low, at three sigma of mismatch, and refuses a
+       sizing whose integrator's leak would move the sinks past the proportional path's swing.
+     - the overload rows; ``tests/test_large_signal.py``, which holds the loop off balance in
+       ``benches/rail_hold.sp`` and compares the leak and the swing with the sizer's; the sizer's
+       tests just past the check's limit; ``make overload-mc`` (chapter The overload bench).
+   * - 26
+     - The plan's CI budget left the overload session out.
+     - the overload session ends each case when its window closes and shares one working-state
+       search between its four cases
+     - the CPU minutes of each spec bench in the chapter The overload bench and in the closing
+       note of this work.
+   * - 27
+     - An output band on the common mode passed one output held near a rail, and a tone read from
+       150 ms passed a reset held until 95 ms.
+     - fixed in the bench: out_v bounds each output from 100 ms to 300 ms, and the reset case's
+       tone starts 50 ms after the overload and is read from 100 ms to 150 ms
+     - ``tests/test_overload_bench.py``, whose stand-ins hold one output at vdd with the common mode
+       inside the band, swing between the rails, and sit 10 mV past each limit.
+   * - 28
+     - The ac and start-up benches read devices by instance name (xmp13, xmnk1_1, xmpv, xmnv), and
+       the extracted cell renames devices.
+     - open for the ac and start-up benches, which the issue on corner crossings and extraction
+       moves into long forms; the overload bench reads node voltages only
+     - ``signoff run`` on the first extracted cell with no void run (not yet built).
+
+The architecture asks for the wells of each group on a buffered copy of the node that the group
+holds, or of the pseudo-resistor's middle node. A pseudo-resistor's dc conduction is almost all its
+junctions. A well driven by a buffer of the held node takes those junctions out of the node's dc
+path, because their current then flows into the buffer. The pair's conductance falls from
+5.45e-14 S to 3.44e-17 S at 37 C, the channels' alone (``signoff sim
+signoff/studies/well_copies.toml well_copies --corner tt_37c_1v80 --schematic``, commit c121cfe).
+The buffer's offset then drives a junction current into the node that only the channels can carry
+away, so the node moves by about the offset times the square of the junctions' conductance over the
+channels', some 1500 times the offset at 37 C. A copy of the middle node keeps the pair's small-signal
+conductance (2.73e-14 S against 2.74e-14 S), but the middle node is then held by the channels
+alone, and the feedback node moves by about 56 times the offset at 37 C and 140 times at 0 C. A
+follower of the output keeps the table's conductance to the last digit (5.45e-14 S both ways), and
+its offset moves the held node by the offset itself. Its systematic part lifts the feedback nodes
+and cms by the same amount; the overload bench reads the feedback nodes 1.4 mV to 5.9 mV above the
+outputs' common mode at the end of its runs without reset.
+
+The quasi-floating gates' wells stay on rq. Their junctions forward-bias only if a gate rises well
+above rq, and node A cannot rise far, because it sits below the pmos pairs' sources. Over the
+eleven overload cases the gates rose at most 279 mV above rq, and they ended within
+3.5 mV of their level before the overload.
+
+The same overloads showed that the sense network's reset switches, 0.42/0.15 um pfets whose gate
+sits at vdd, leak at vgs = 0 whenever an output reaches vdd, and they charged cms during the 100 mV
+overload at fs, 60 C, 1.98 V. With 1 V across, such a switch leaks 1.07 nA at fs, 60 C, 1.98 V and
+60 pA at tt, 60 C, 1.8 V, and one of the pseudo-resistors' length 29 fA and 26 fA (``signoff sim
+signoff/studies/well_copies.toml well_copies --corner tt_37c_1v80,fs_60c_1v98 --schematic``, commit
+c121cfe). The switches are now 0.42/1 um.
+
+Findings of the overload repair
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 26 36
+
+   * - no.
+     - failing case
+     - status
+     - covered by
+   * - Q
+     - vcm moves during an overload by 5 mV to 46 mV without reset and by 68 mV to 133 mV with the
+       blanking reset, where the architecture asks for a few millivolts. With the reset the rst
+       switches join the feedback nodes, which Cfb couples to the outputs, to vcm. Without it the
+       path is not traced yet; the floor devices' gates on vcm couple it to the wells, which step
+       with the outputs.
+     - open; no row holds vcm's excursion, every case recovers and the tone reads its gain
+     - vcm_excursion_mv of the overload bench.
+   * - R
+     - The sizer's common-mode loop model, which holds the well followers only as the pair's gate
+       load on each output, reads 66.3 degrees at tt where ngspice reads 57.3 degrees.
+     - open; the row's 45 degrees hold at every corner (53.4 degrees to 58.4 degrees, ``signoff run`` at commit c121cfe)
+     - listed misses ``test_margin_agrees_with_the_hand_calculation`` and
+       ``test_sizer_model_agrees_with_ngspice_on_the_margin`` in ``tests/test_cmfb.py``.
+   * - S
+     - At 60 C the starved mirrors' off-currents, which the limits pass three times over, let vk
+       drift at a rail, and at sf, 60 C, 1.98 V the proportional path holds the loop for 4.1 ms at
+       three sigma of mismatch. Mirrors at a higher gate overdrive (longer devices) would leak less
+       for the same current.
+     - open; the sizer refuses a sizing that holds less than 3 ms, three times the specification's
+       overloads
+     - the sizer's large-signal check and ``tests/test_large_signal.py``.
+   * - T
+     - The pulse bench's junction model puts the wells of Rfb and the sense network on the outputs.
+       With the well followers the output common mode rises 0.23 mV over the last period at tt,
+       where the model gives 2.6 mV, and the peak error reads +0.28 % where it gives -0.05 %.
+     - open; the rows of the pulse bench hold
+     - listed misses ``test_row_pulse_agrees_with_the_junction_model``,
+       ``test_output_common_mode_rise_agrees_with_the_junction_model`` and
+       ``test_feedback_nodes_hold_their_level`` in ``tests/test_tran_bench.py``.
+   * - U
+     - Over 30 mismatch samples at sf, 0 C, 1.62 V, sample 15 held both outputs at vdd from 3.5 ms
+       to about 110 ms after the common-mode overload without reset (out_v 1.620 V). With the pair
+       fully steered vk holds, the feedback nodes climb 0.1 V above vcm through Rfb, and the
+       feedback pair's extra current out of nodes B keeps the outputs up until the limits' leak
+       has moved vk by a few millivolts.
+     - open; the row holds at the 21 corners, where it is judged. The sizer's large-signal check
+       counts vk's drift but not the feedback nodes' climb.
+     - ``make overload-mc`` (chapter The overload bench).
+   * - V
+     - Each well follower's offset reaches the output at dc, so the output offset's standard
+       deviation over 500 samples at tt rose from 528 uV to 1158 uV, and the stretch row
+       offset_uv's yield fell from 94.2 % to 61.2 % (``make mc-long`` at commit c121cfe).
+     - open; the row is a stretch row. Larger follower pairs would load the outputs more.
+     - ``make mc-long``.
 
 Pseudo-resistor leakage study
 -----------------------------

@@ -244,6 +244,52 @@ division of 16 settles at every corner (finding L of the design review, chapter 
 bench). A division of 32 also settled, but lowers the common-mode loop gain at 60 Hz, and with one
 5/20 trim finger the worst CMRR of 30 samples at tt fell from 82.1 dB to 76.9 dB.
 
+Overload
+--------
+
+The overload bench's chapter gives the two mechanisms that kept the design of commit e17079e from
+recovering after an overload, and what the bench measures. The sizer draws the repair with fixed
+sizes and checks the common-mode loop's large-signal condition.
+
+Each output drives a well follower: an nfet_01v8 pair of four 5/4 um fingers on a 5/8 um tail from
+the reference (15.6 nA to 16.1 nA over the corners), with a mirror of pfet_01v8_lvt, two 5/20 um
+units in series and two fingers a side, whose range reaches within 0.1 V of vdd. The wells of that
+side's Rfb pair, its rst switch, its sense pair and its sense reset switch sit on the follower's
+output, so their junctions see the output's level as they did with the wells on the output. Beside
+the pair device on the output sit two weak devices, four 5/20 um units in series with 1/80 of its
+W/L, one on vcm and one on the other side's well, so the well stops about 0.16 V below vcm or below
+the other output, whichever is higher. At balance the weak devices add 1/40 to the output side,
+which lifts the well about 1 mV above the output; two more on the well's side would cancel it, but a
+diode-connected stack of units on the well made the start-up bench's ramp from 0 V some forty times
+slower at sf, 60 C, 1.62 V. The other side's well stands for its output, because the weak devices'
+gates on the outputs lowered the common-mode loop's margin by about 4 degrees, and the pair's fingers
+are 5/4 um for the same reason. The model adds the pair device's gate capacitance to
+the output's load. The sense network's reset switches are 0.42/1 um, because at vgs = 0, which an
+output at vdd gives them, a 0.42/0.15 um switch leaks enough to charge cms.
+
+Each integrator mirror's output sits on a limit device, a copy of the other side's mirror current
+four times wider (MPCY above MPCX, MNCW below MNCM, with MNCY and MPCR copying the reference side).
+Near balance the mirror output sets the current and the limit sits at a few millivolts of VDS. Once
+the pair is steered so far that one side carries less than a quarter of the other's, that side's
+copy sets both, and vk holds instead of winding up. ``rst`` closes a 0.42/1 um switch across each
+limit, so that power-up and the blanking reset bring vk to its working level from any start. The
+sizer solves each limit's VDS with the weak-inversion law, because the tables' VDS axis starts at
+50 mV, and finds the integrator's gain with the limits at 0.49 to 0.51 of its gain without them,
+which moves the model's integrator zero to 140 Hz to 260 Hz.
+
+The large-signal check holds the loop 0.3 V off balance for 3 ms with ``rst`` low, three times the
+specification's overloads. The starved side's mirror devices then sit at a gate voltage near zero,
+where each carries at least its off-current, and the limit passes three times that into vk. Over the
+hold that current must move the correction sink, at three sigma above its working current, by less
+than the proportional fingers' swing at three sigma below theirs. The sizer writes the margin, the
+longest hold at which it stays positive and the hold without the limits to the design point. The
+holds are 4.1 ms (sf, 60 C, 1.98 V) to 0.35 s with the limits and 0.15 ms to 0.23 ms without them,
+and the least margin is 1.41 nA. The leak is 0.09 pA to 10.2 pA. At 60 C the off-currents set the
+hold, and the ratio of four trades it against the integrator's gain: a ratio of two kept 12 ms at
+every corner, but only a quarter of the gain, and the worst CMRR of 30 samples at tt fell to
+71.0 dB (``signoff run`` on the working tree with that ratio, which was not committed). ``benches/rail_hold.sp`` holds cms 0.3 V off vcm in ngspice and reads the leak and the
+swing, which ``tests/test_large_signal.py`` compares with the sizer's at tt without mismatch.
+
 Headroom
 --------
 

@@ -138,6 +138,14 @@ milliseconds after the bench lets go.
 In that run a case took 3 s to 50 s of one core, the longest at ss and fs, 60 C, 1.98 V, and the
 21 corners of eight cases took 41 core-minutes, so the six cases cost about 31.
 
+With the well followers and the conditional integration of commit c121cfe, ``signoff run`` gives
+gain_db 40.005 dB to 40.068 dB and settle_ms 5.4 ms to 9.7 ms over every corner and case, vcm within
+0.27 mV of its level when ``rst`` falls, the output gates within 0.28 mV of rq and MP13 at 101.7 nA
+to 108.4 nA. The session at fs, 60 C, 1.62 V took about 14 minutes on 8 cores shared with other
+runs, and the 21 sessions about 69 minutes by the file times of each run's deck and log. Most of a
+slow case goes to the first 2 ms of the 10 ms ramp from vss, while the supply is below about
+0.4 V.
+
 Release too early
 -----------------
 

@@ -224,3 +224,8 @@ the pulse and at the row's pulse. The tenth must agree with the linear predictio
 points, and the row's pulse with the junction model within 0.02 points. The rise of the output
 common mode must agree with the junction model within 5 %, where a doubled G or one pulse instead
 of two would not, and vfb_shift_mv must equal the rise with its sign turned within 0.05 mV.
+
+With the well followers of commit c121cfe, ``signoff run`` gives peak_error_pct -0.84 % (ff, 60 C,
+1.98 V) to +0.76 %, vfb_shift_mv 3.3 mV to 6.4 mV and vout_cm_shift_mv -0.004 mV to 0.70 mV at the
+three corners. The output common mode's rise at tt fell from 2.57 mV to 0.23 mV, and the droop at
+ff, 60 C, 1.98 V from -3.24 % to -0.84 % (findings N, O and T of the design review).
