@@ -500,8 +500,8 @@ level. The Overload section of the architecture gives the requirement, and its r
 findings 24 to 28. The repair is described in the chapter The overload bench. The first table
 holds the probe's cases, each rerun on the repaired design with ``benches/overload_cases.sp``
 (``make overload-cases``, at tt, 37 C, 1.8 V and fs, 60 C, 1.98 V, commit c121cfe). A case
-recovers when both outputs stay within 30 mV of their working level from 100 ms after the overload
-and the tone from 200 ms reads 39 dB to 41 dB.
+recovers when, 100 ms after the overload, the outputs' difference is within 2 mV of zero and their
+common mode within 10 mV of vcm, and the tone from 200 ms reads 39 dB to 41 dB.
 
 .. list-table::
    :header-rows: 1

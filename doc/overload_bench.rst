@@ -104,17 +104,17 @@ vk_end_v             0.561 V                           0.503 V to 0.626 V, as vk
 ==================== ================================= ==============================================
 
 
-Both outputs stay within 0.17 V of their working level from 100 ms after either overload at
-every corner, and the tone reads the ac bench's gain within 0.02 dB, with and without the reset, so
-both binding rows and the stretch row are met on the schematic. out_v's band includes the tone's
-0.05 V a side from 200 ms. vk ends within 0.4 mV of its level at the overload's start: the
-conditional limits hold it while the common-mode pair is steered fully. The feedback nodes end above the outputs' common mode by the
-well followers' systematic offset. vcm moves by tens of millivolts, most with the blanking reset
-(finding Q of the design review).
+Each output stays between 0.637 V and 0.806 V from 100 ms after either overload at every corner,
+the tone's 0.05 V a side from 200 ms included, and the tone reads the ac bench's gain within
+0.02 dB with and without the reset, so both binding rows and the stretch row are met on the
+schematic. vk ends within 0.4 mV of its level at the overload's start, because the conditional
+limits hold it while the common-mode pair is steered fully. The feedback nodes end above the
+outputs' common mode by the well followers' systematic offset. vcm moves by tens of millivolts,
+most with the blanking reset (finding Q of the design review).
 
 In that run the 21 sessions took 8.7 minutes of one core, 29 s at most (tt, 0 C, 1.62 V), against
-20.5 minutes for the ac bench's 201 runs and about 35 minutes for the start-up bench's 21 sessions
-(file times of each run's deck and log, on 8 cores shared with other runs).
+20.5 minutes for the ac bench's 201 runs and about 69 minutes for the start-up bench's 21 sessions,
+by the file times of each run's deck and log on 8 cores shared with other runs.
 
 Overload cases
 --------------
