@@ -5,10 +5,11 @@
 * scale of the injected Rfb conductance; 1 in every signed-off run, changed only by the unit test
 .param rfb_g_scale = 1
 
-* conductance of one feedback node's Rfb, S: the pfet_01v8 pair of 0.42/1 um with wells on the
-* output end, and the reset switch's junction in the same well counted as a second pair, so 2 / R
-* of the pair in the pseudo-resistor table (tables/pseudo_resistor, tt, 0 C, 37 C and 60 C);
-* between and beyond those temperatures ln G runs linearly in 1/T
+* conductance of one feedback node's Rfb, S: the pfet_01v8 pair of 0.42/1 um with its well on the
+* output's well follower, which gives the conductance of the table's wells on the output end, and
+* the reset switch's junction in the same well counted as a second pair, so 2 / R of the pair in the
+* pseudo-resistor table (tables/pseudo_resistor, tt, 0 C, 37 C and 60 C); between and beyond those
+* temperatures ln G runs linearly in 1/T
 .param g_0c = 2.897e-15
 .param g_37c = 1.089e-13
 .param g_60c = 1.263e-12

@@ -125,7 +125,7 @@ PSRR_FREQUENCY = 60.0
 PAIR_OFFSET = 0.5e-3
 TAIL_CMRR_SPARE_DB = 6.0
 
-# the drawn pseudo-resistor and switch: one finger of this width, wells on the driven end
+# the drawn pseudo-resistor and switch: one finger of this width, wells on a copy of the driven end
 RFB_W = 0.42
 RFB_L = 1.0
 RFB_WELL = "output"
