@@ -70,12 +70,14 @@ set noaskquit
 set num_threads = 1
 
 * every node starts at 0 V, as at power-up. On the 10 us ramp the two release voltages lie 1 us
-* apart against a 30 ms delay, so that ramp runs with the later one only.
+* apart against a 30 ms delay, so that ramp runs with the later one only. On the 10 ms ramp they lie
+* 1.2 ms apart, and at commit c121cfe they gave the same gain and settling to the last printed digit,
+* and MP13 within 0.11 nA, at every corner from both rails, so that ramp runs with the earlier one only.
 foreach ramp_time 10u 10m
   if $ramp_time < 1m
     set releases = ( 1.61 )
   else
-    set releases = ( 1.40 1.61 )
+    set releases = ( 1.40 )
   end
   foreach start_rail 0 1
     foreach release_v $releases

@@ -113,7 +113,7 @@ outputs' common mode by the well followers' systematic offset. vcm moves by tens
 most with the blanking reset (finding Q of the design review).
 
 In that run the 21 sessions took 8.7 minutes of one core, 29 s at most (tt, 0 C, 1.62 V), against
-20.5 minutes for the ac bench's 201 runs and about 69 minutes for the start-up bench's 21 sessions,
+20.5 minutes for the ac bench's 201 runs and about 69 minutes for the start-up bench's 21 sessions of six cases,
 by the file times of each run's deck and log on 8 cores shared with other runs.
 
 Overload cases

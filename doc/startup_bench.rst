@@ -69,7 +69,7 @@ rising supply, through 1 mS each until the supply reaches its final value, and a
 Reset thus meets each rail state with the supply settled, which is harder than an initial
 condition alone: a node that merely starts at vss is free to move as the supply rises. The
 monitor's release voltage is 1.40 V or 1.61 V, the two ends of the release_v row of ``por``.
-The eight cases (two ramps, two rails, two release voltages) run one after another in one ngspice
+The cases (two ramps, two rails, one release voltage each) run one after another in one ngspice
 session. The truncation tolerance is 1, because at the default of 7 the power-up at ff, 60 C took
 17 Newton iterations a step and 80 s a case, against 7 s with the same figures.
 
@@ -111,7 +111,10 @@ Results
 
 These figures come from ``signoff run signoff/ina.toml`` at commit 3beb795, whose deck still ran
 the 10 us ramp with both release voltages. Those two cases agreed within 0.0002 dB of gain and 1 us
-of settling at every corner, so the deck now runs that ramp with 1.61 V only.
+of settling at every corner, so the deck runs that ramp with 1.61 V only. On the 10 ms ramp the two
+release voltages gave the same gain_db and settle_ms to the last printed digit, and MP13 within
+0.11 nA, at every corner from both rails in ``signoff run`` at commit c121cfe, so that ramp now runs
+with 1.40 V only, which drops one of the two slowest cases of each session.
 
 ==================== ================================= ======================================
 figure               at tt, 37 C, 1.8 V                over the 21 corners and every case
@@ -142,7 +145,7 @@ With the well followers and the conditional integration of commit c121cfe, ``sig
 gain_db 40.005 dB to 40.068 dB and settle_ms 5.4 ms to 9.7 ms over every corner and case, vcm within
 0.27 mV of its level when ``rst`` falls, the output gates within 0.28 mV of rq and MP13 at 101.7 nA
 to 108.4 nA. The session at fs, 60 C, 1.62 V took about 14 minutes on 8 cores shared with other
-runs, and the 21 sessions about 69 minutes by the file times of each run's deck and log. Most of a
+runs, and the 21 sessions of six cases about 69 minutes by the file times of each run's deck and log. Most of a
 slow case goes to the first 2 ms of the 10 ms ramp from vss, while the supply is below about
 0.4 V.
 
