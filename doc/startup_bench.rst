@@ -45,7 +45,11 @@ rst_delay   30 ms  the rest of a 10 ms ramp after the earliest release (2.93 ms 
 rstq_delay  10 ms  node A settles within a few milliseconds of ``rst`` falling
 =========== ====== ================================================================================
 
-``por`` must provide these delays on ``rst_delayed`` and ``rstq_delayed``.
+``por`` must provide these delays on ``rst_delayed`` and ``rstq_delayed``. The delays serve
+supply ramps from 0 V of 10 ms or faster, because ``rst`` must stay high until the supply has
+settled. On a slower ramp they end the reset while the supply still rises, and the amplifier
+fails: the quasi-floating output gates qp and qn are left below rq, and the supply current
+exceeds the specification's limit.
 
 Set-up
 ------

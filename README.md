@@ -36,9 +36,10 @@ the chapter The ac bench describes `benches/ac.sp`, the deck that `signoff` runs
 small-signal rows, and what it measures on the schematic. The chapters The pulse bench and The
 start-up bench describe `benches/tran.sp` (the stretch row pulse_error_pct) and
 `benches/startup.sp` (the rows startup_gain_db and startup_settle_ms, and the delays that `por`
-must give `rst` and `rstq`), the chapter The overload bench describes `benches/overload.sp` (the
-rows overload_out_v, overload_gain_db and overload_gain_noreset_db), and the chapter The loop probe
-compares the ac bench's loop gain with a probe. `benches/cm_step.sp` (a step of the
+must give `rst` and `rstq` for supply ramps of 10 ms or faster), the chapter The overload bench
+describes `benches/overload.sp` (the rows overload_out_v, overload_gain_db and
+overload_gain_noreset_db), and the chapter The loop probe compares the ac bench's loop gain with a
+probe. `benches/cm_step.sp` (a step of the
 common-mode reference) and `benches/headroom.sp` (the VDS of the stack at every corner) are long
 forms that no row reads; `signoff sim signoff/ina.toml BENCH --schematic --samples 0` runs them.
 `benches/rail_hold.sp` holds the common-mode loop off balance and reads the integrator's leak, which
