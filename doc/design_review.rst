@@ -233,9 +233,8 @@ Later findings of the plan's review
    * - 17
      - Reset ends while the supply still rises, and the feedback nodes are left below vcm.
      - ``rst`` falls 30 ms after the supply monitor's release, beyond the rest of a 10 ms ramp
-       (2.93 ms at most) and the common-mode loop's recovery from a rail. The delays serve ramps
-       of 10 ms or faster; on a slower ramp reset ends before the supply settles (chapter The
-       start-up bench, section Reset).
+       (2.93 ms at most) and the common-mode loop's recovery from a rail. The chapter The start-up
+       bench, section Reset, names the supply ramps that these delays serve.
      - startup_gain_db and startup_settle_ms on both ramps. With the delay cut to 0.2 ms, a copy
        of the bench left the feedback nodes near 0.1 V after a 10 ms ramp from vss at tt, 37 C,
        1.8 V, and the tone read 46.5 dB (the start-up bench's chapter, commit 3beb795).
